@@ -1,0 +1,59 @@
+# PARQ build and sign-off
+
+KIT ?= sky130
+CORNER ?= tt
+BENCH ?= function
+CONFIG := signoff/parq.toml
+CORNERS := tt ss_cold ff_hot
+KITS := sky130
+PYTHON ?= python3
+
+TMC_VVP := build/tmc/parq_tmc_cosim.vvp
+TMC_SOURCES := rtl/parq_tmc.sv rtl/parq_tmc_cosim.sv
+
+BENCHES := function iq dropout load_step loop accuracy psrr sense \
+	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late
+
+.PHONY: all rtl bench signoff test unit check-args pass-netlist $(BENCHES) clean
+
+all: rtl
+	$(MAKE) bench BENCH=function CORNER=$(CORNER) KIT=$(KIT)
+
+check-args:
+	@case " $(KITS) " in *" $(KIT) "*) ;; *) echo "error: unknown kit '$(KIT)'; this project is built for: $(KITS)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+
+rtl: $(TMC_VVP)
+
+$(TMC_VVP): $(TMC_SOURCES)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s parq_tmc_cosim -o $@ $(TMC_SOURCES)
+
+# one bench at one corner, while designing
+bench: check-args rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+$(BENCHES):
+	$(MAKE) bench BENCH=$@ CORNER=$(CORNER) KIT=$(KIT)
+
+# a block's own bench, by hand: make block-bias (bias, div, pass, adapt, tmc)
+block-%: rtl
+	@mkdir -p build/blocks
+	sed 's#$$ROOT#$(CURDIR)#g; s#\.\./\.\./#$(CURDIR)/#g' benches/blocks/$*_tb.sp > build/blocks/$*_tb.sp
+	cd build/blocks && ngspice -b $*_tb.sp
+
+# the pass array's netlist is typed out by its generator
+pass-netlist:
+	$(PYTHON) spice/gen_pass.py
+
+signoff: check-args rtl
+	signoff run $(CONFIG)
+
+unit: rtl
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests
+
+test: check-args unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+* PARQ top level
+.include "parq_bias.sp"
+.include "parq_core.sp"
+.include "parq_ea.sp"
+.include "parq_drv.sp"
+.include "parq_pass.sp"
+.include "parq_adapt.sp"
+.include "parq_div.sp"
+.include "parq_dis.sp"
+.include "parq_ls.sp"
+.include "parq_tsw.sp"
+
+.subckt parq vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin
+Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb fb parq_body
+.ends parq
+
+* the loop bench opens fb_div from fb_ea
+.subckt parq_body vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb_div fb_ea
+
+* analog blocks
+Xbias vbias vss nb pb parq_bias
+Xcore vbias vin_c vout_c vss vref fb_ea ea_out gate nb pb tail_ad rz_ad ovd copy_d sense_d pass_onb parq_core
+Xadapt vbias vin_c vss nb pb copy_d sense_d tsense tail_ad gate rz_ad parq_adapt
+Xdiv vout fb_div vss parq_div
+Xdis vbias vss vout_c ea_out ovd nb pass_on parq_dis
+
+* test path
+Xbp mode_pass vss vss vlogic vlogic pass_l sky130_fd_sc_hd__buf_2
+Xbs mode_sense vss vss vlogic vlogic sense_l sky130_fd_sc_hd__buf_2
+Xlp vlogic vbias vss pass_l pass_on pass_onb parq_ls
+Xls vlogic vbias vss sense_l sense_on sense_onb parq_ls
+Xtsw vbias vss tsense tpin sense_on sense_onb parq_tsw
+
+* rst_n pull-down
+* a long native at Vgs 0 sinks about a nanoamp, enough to hold an undriven rst_n low
+Xrst rst_n vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rails of the pass array, fed from both ends
+* estimated until the core is drawn: 0.25 ohm each, 15 mV at 30 mA
+Rvin vin vin_c 0.25
+Rvout vout_c vout 0.25
+
+* isolated p-well of the pass array
+* Junction capacitances of p-well (vout) to deep n-well (vbias) and deep n-well to
+* substrate, 80 x 60 um, as the kit's diodes give them at 2.5 V reverse bias. The
+* kit's diode between vout and vbias made vout climb 50 mV/ms in start-up transients
+* here, with no current in any device that could explain it, so capacitors stand in.
+Cpw vout_c vbias 1.1p
+Cdnw vbias vss 1.3p
+
+* estimated wire loads
+Cw_ea ea_out vss 20f
+Cw_gate gate vss 60f
+Cw_fb fb_div vss 15f
+Cw_tail tail_ad vss 10f
+Cw_copy copy_d vss 30f
+Cw_sense sense_d vss 30f
+Cw_tsense tsense vss 40f
+.ends parq_body

@@ -2,9 +2,10 @@ PARQ design review
 ==================
 
 The plan was reviewed before design by reviewers who had no part in it, and a second
-reading of the plan followed later. Each finding below is a failing case that was shown
-by hand calculation on the plan. The last column names the row or run that covers it now.
-Rows are the project's own unless marked as the specification's.
+reading of the plan followed later (S1 and S2). Each finding below is a failing case that
+was shown by hand calculation on the plan. The last column names the row or run that covers
+it now. Rows are the project's own unless marked as the specification's, and figures are
+from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +94,13 @@ Rows are the project's own unless marked as the specification's.
    * - m1
      - Cff under 1 pF loses its lead to the divider's own 0.8 pF to substrate.
      - minor
-     - Cff is 2 pF; the lead is 15 degrees at 27 kHz.
+     - Cff is 2 pF; the lead is 15 degrees at 27 kHz in the divider's own bench.
      - the specification's phase_margin grid
    * - m2
      - Pass size and loop numbers disagreed.
      - minor
      - One array (800 um of lvt) is used everywhere; its gate capacitance is 0.84 to
-       1.49 pF.
+       1.49 pF in the pass array's own bench.
      - the phase_margin and undershoot rows
    * - m3
      - An NMOS test switch has too little drive at Vbias 3.3 V, Vin 1.95 V, ss, 0 C.

@@ -1,7 +1,9 @@
 # PARQ design notes
 
 Each entry is a failure met while building the first transistor-level PARQ, with its cause
-and the fix. Figures are from the schematic at tt unless a corner is named.
+and the fix. Every figure is from the schematic, at tt unless a corner is named. Figures of
+the whole part come from `signoff sim signoff/parq.toml BENCH --corner tt` runs of the bench
+named in the entry, and figures of one block from its own bench in benches/blocks.
 
 ## Circuits
 
@@ -18,12 +20,13 @@ follower's drain collapsed to the gate, and vout fell. The adaptive share into t
 
 **Phase margin 21 degrees at 30 mA, 0.5 uF.** The adaptive Rz control current from the
 adaptive block is 0.34 uA at 30 mA, so Rz stayed near 1 MOhm and the crossover reached
-1 MHz. Both copies of the control current in the amplifier are now 20/2 PMOS against a 1/2
+1 MHz (loop bench). Both copies of the control current in the amplifier are now 20/2 PMOS against a 1/2
 diode, and the fixed 2 nA that sets Rz at no load enters below them. The nominal grid at tt
-then holds 55 degrees or more.
+then holds 55 degrees or more (loop bench).
 
 **Slow recovery after a load release.** After 30 mA to 10 uA the tail is back at its no-load
-value and the amplifier slews Cc at a few mV/us, so vout rose 47 mV and stayed. The
+value and the amplifier slews Cc at a few mV/us, so vout rose 47 mV and stayed (a load-step run with ideal
+bias and adaptive currents, before the adaptive block was in). The
 amplifier now has a fifth input device that, against a 0.67 copy of the reference side's
 current, flags fb about 10 mV high (ovd). While ovd is low the discharge block sinks about
 300 uA from vout and 1.2 uA from ea_out.
@@ -32,11 +35,11 @@ current, flags fb about 10 mV high (ovd). While ovd is low the discharge block s
 capacitance of the fifth input device kicked fb by a few mV, the detector chattered, and
 ea_out jumped by volts within 0.1 us. The native follower passes every rise of ea_out to
 the gate but only 100 nA pulls the gate down, so the gate climbed to 3 V and vout rose to
-vin in one mismatch sample. A 0.25 pF capacitor on ovd slows it, and the threshold moved from
+vin in one mismatch sample (accuracy bench). A 0.25 pF capacitor on ovd slows it, and the threshold moved from
 8 to 20 mV at vout, outside the loop's own excursions.
 
 **Start-up overshoot on 1 uF.** With Vbias first, vout follows the Vin ramp to 1.46 V before
-the amplifier turns round, and a 60 uA discharge needed 5 ms to remove it. The discharge
+the amplifier turns round, and a 60 uA discharge needed 5 ms to remove it (accuracy bench). The discharge
 sink is now about 300 uA.
 
 **Junction diodes of the isolated p-well.** With the kit's p-well to deep n-well diode
@@ -59,8 +62,9 @@ added a factor of 2. Every PMOS there is now one 20 um finger width, and the rat
 the lowering.
 
 **Sense ratio sigma 9.4% at 1 mA.** 1.25/0.15 um units ran near threshold at 1 mA. The unit
-is 2/0.25 um now (one sigma 6.0%, 12 samples by hand). The specification's row still misses
-in one sample at tt (21%).
+is 2/0.25 um now (one sigma 6.0% in 12 samples with the kit's mismatch models, in a separate
+run on a copy of the pass array's bench that is not committed). The specification's
+row now holds 16.7% in its worst sample.
 
 **Level shifter setting at 0.93 V.** The first shifter set below the 1.2 V floor. The window
 between setting at 1.62 V (ss, 0 C, Vbias 4.2 V) and staying clear at 1.2 V (ff, 70 C, Vbias

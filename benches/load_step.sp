@@ -7,9 +7,10 @@ Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 .nodeset v(xdut.fb)=0.6
 
 * large steps with 1 us edges, each followed 50 us later by a 100 uA probe step
-Iload vout 0 dc 10u pwl(0 10u 100u 10u 101u 30m 150u 30m 150.1u 30.1m 300u 30.1m 301u 10u 350u 10u 350.1u 110u 500u 110u)
+Iload vout 0 dc 10u pwl(0 10u 100u 10u 101u 30m 150u 30m 150.1u 30.1m 300u 30.1m 301u 10u 350u 10u 350.1u 110u
++ 500u 110u 500.1u 10u)
 
-.tran 0.1u 500u
+.tran 0.1u 1.3m
 .meas tran vout_pre find v(vout) at=99u
 .meas tran vout_min min v(vout) from=100u to=150u
 .meas tran undershoot_mv param='(vout_pre-vout_min)*1e3'
@@ -21,4 +22,8 @@ Iload vout 0 dc 10u pwl(0 10u 100u 10u 101u 30m 150u 30m 150.1u 30.1m 300u 30.1m
 .meas tran probe1_pp pp v(vout) from=170u to=200u
 .meas tran probe2_pp pp v(vout) from=370u to=400u
 .meas tran probe_pp_mv param='max(probe1_pp,probe2_pp)*1e3'
+
+* return 1 ms after the release, at the same 10 uA as before the first step
+.meas tran vout_release find v(vout) at=1.3m
+.meas tran release_error_mv param='abs(vout_release-vout_pre)*1e3'
 .end

@@ -12,6 +12,18 @@ Iload vout 0 dc 1m
 * the operating point first: a bare .ac did not converge where op then ac does
 .control
 op
+let vout_op_v = v(vout)
+
+* A first operating point can land on a false branch, with the res_xhigh_po divider
+* at kilovolts. A second try goes straight to gmin stepping, which found the
+* regulated point in every such case seen; the row on vout_op_error_pct judges it.
+if abs(vout_op_v/1.2-1) > 0.025
+  option noopiter
+  op
+  let vout_op_v = v(vout)
+end
+let vout_op_error_pct = abs(vout_op_v/1.2-1)*100
+print vout_op_v vout_op_error_pct
 ac dec 20 10 10meg
 meas ac gain_1k find vdb(vout) at=1e3
 meas ac gain_100k find vdb(vout) at=1e5

@@ -21,6 +21,7 @@ Rvlogic_src vlogic_s vlogic 10
 * A first guess for the operating point: from zero, the res_xhigh_po divider can
 * settle at megavolts, where its voltage coefficient makes its resistance negative.
 .nodeset v(vout)=1.2
+.include "nodeset.sp"
 
 * off-chip output capacitor with its ESR
 Resr vout vout_esr {esr}

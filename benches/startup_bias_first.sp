@@ -15,6 +15,8 @@ Rload vout 0 {1.2/max(iload,1n)}
 .meas tran vgs_max_v max par('v(xdut.xbody.gate)-v(xdut.xbody.vout_c)') from=0 to=3.21m
 .meas tran vout_peak max v(vout) from=1.11m to=3.21m
 .meas tran overshoot_mv param='(vout_peak-2*vref)*1e3'
+.meas tran copy_vds_max_v max par('v(xdut.copy_d)-v(xdut.xbody.vout_c)') from=0 to=3.21m
+.meas tran sense_vds_max_v max par('v(xdut.xbody.sense_d)-v(xdut.xbody.vout_c)') from=0 to=3.21m
 .meas tran vout_end find v(vout) at=3.21m
 .meas tran vout_error_pct param='abs(vout_end/(2*vref)-1)*100'
 .end

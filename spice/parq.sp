@@ -6,23 +6,23 @@
 .include "parq_pass.sp"
 .include "parq_adapt.sp"
 .include "parq_div.sp"
-.include "parq_dis.sp"
+.include "parq_pok.sp"
 .include "parq_ls.sp"
 .include "parq_tsw.sp"
 
 .subckt parq vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin
-Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb fb parq_body
+Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb fb copy_d copy_d parq_body
 .ends parq
 
-* the loop bench opens fb_div from fb_ea
-.subckt parq_body vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb_div fb_ea
+* the loop benches open fb_div from fb_ea, and copy_d from the holder's input copy_fb
+.subckt parq_body vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb_div fb_ea copy_d copy_fb
 
 * analog blocks
 Xbias vbias vss nb pb parq_bias
-Xcore vbias vin_c vout_c vss vref fb_ea ea_out gate nb pb tail_ad rz_ad ovd copy_d sense_d pass_onb parq_core
-Xadapt vbias vin_c vss nb pb copy_d sense_d tsense tail_ad gate rz_ad parq_adapt
+Xcore vbias vin_c vout_c vss vref fb_ea ea_out gate nb pb tail_ad rz_ad copy_d sense_d pass_onb hold ss parq_core
+Xadapt vbias vin_c vss nb pb copy_d copy_fb sense_d tsense tail_ad gate rz_ad hold ss parq_adapt
 Xdiv vout fb_div vss parq_div
-Xdis vbias vss vout_c ea_out ovd nb pass_on parq_dis
+Xpok vbias vin vss pb hold ss parq_pok
 
 * test path
 Xbp mode_pass vss vss vlogic vlogic pass_l sky130_fd_sc_hd__buf_2
@@ -41,12 +41,14 @@ Rvin vin vin_c 0.25
 Rvout vout_c vout 0.25
 
 * isolated p-well of the pass array
-* Junction capacitances of p-well (vout) to deep n-well (vbias) and deep n-well to
-* substrate, 80 x 60 um, as the kit's diodes give them at 2.5 V reverse bias. The
-* kit's diode between vout and vbias made vout climb 50 mV/ms in start-up transients
-* here, with no current in any device that could explain it, so capacitors stand in.
+* Junction capacitances of the p-well (vout) to the deep n-well (vbias) and of the deep
+* n-well to substrate, 80 x 60 um, as the kit's diodes give them at 2.5 V reverse bias.
+* The kit's diodes carry a series resistance of 900e-12 ohm over the area in um2, about
+* 2e-13 ohm here, which swamps the junction in the solver and injects about 1.5 C V/h
+* into vout at each time step h (vout climbed 2 mV/ms at 1 us steps). Their leakage is
+* 13 pA at 70 C, so the capacitors lose nothing that matters.
 Cpw vout_c vbias 1.1p
-Cdnw vbias vss 1.3p
+Cdnw vbias vss 0.33p
 
 * estimated wire loads
 Cw_ea ea_out vss 20f

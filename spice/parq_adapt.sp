@@ -1,5 +1,5 @@
 * PARQ adaptive bias
-.subckt parq_adapt vbias vin vss nb pb copy_d sense_d tsense tail_ad drv_ad rz_ad
+.subckt parq_adapt vbias vin vss nb pb copy_d copy_fb sense_d tsense tail_ad drv_ad rz_ad hold ss
 
 * drain holder amplifier
 * one 50 nA unit, the whole idle budget of the block
@@ -8,10 +8,17 @@ Xtail amp_tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 p
 Xtailad amp_tail mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 4/2 pair for a low offset against the 20 mV window
 Xinref amp_load vin amp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinfb cascode copy_d amp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinfb cascode copy_fb amp_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long load keeps the mirror offset low
 Xloadd amp_load amp_load vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xloado cascode amp_load vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode gate held at vss
+* While vbias rises the holder's load lifts the cascode gate before its 50 nA tail
+* runs, and the copy and sense fingers saw 2.03 V; hold keeps it down and ss lets
+* it up with the soft start.
+Xhold_cascode cascode hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsoft_cascode vss ss cascode cascode sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy and sense cascodes
 * The two cascodes share one gate, and the sense drain lands at vin because
@@ -42,11 +49,11 @@ Xdegenres vbias degen vss sky130_fd_pr__res_high_po w=1.41 l=50.5
 Xcompress mirror top degen vbias sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * output mirrors, 1/1 units
-* diode 20 units, tail 10, driver 4, rz 1; the driver share stays well under
+* diode 20 units, tail 10, driver 4, rz 4; the driver share stays well under
 * the driver's 6.5 uA pull-up limit, or the gate could not be held up at 30 mA
 Xmirror mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
 Xtail_ad tail_ad mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 Xdrv_ad drv_ad mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-Xrz_ad rz_ad mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrz_ad rz_ad mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 
 .ends parq_adapt

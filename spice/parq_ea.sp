@@ -1,5 +1,5 @@
 * PARQ error amplifier
-.subckt parq_ea vbias vss vref fb ea_out nb pb tail_ad rz_ad ovd
+.subckt parq_ea vbias vss vref fb ea_out nb pb tail_ad rz_ad
 
 * input quad, fb on the output side
 * native 10/4: weak inversion up to a few uA a side, L 4 for offset and gain
@@ -9,14 +9,24 @@ X2b ea_out fb tail_ad vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=
 X1b d1 vref tail_ad vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * overvoltage detector
-* a fifth input device carries half of the vref side's current in balance, against
-* a 0.67 copy of it; ovd falls once fb is about 10 mV high (vout 20 mV at tt),
-* outside the loop's own excursions, since the discharge is a bang-bang pull-down
+* A fifth input device on fb works against a 0.67 copy of the reference side, so ovd
+* falls once fb is about 10 mV high. Its drain does not reach ea_out, so the pair
+* stays balanced at fb = vref.
 X2c ovd fb tail_ad vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xpx ovd d1 vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.25 pF slows ovd to about 0.1 V/us: a fast edge kicked fb through X2c's
-* overlap capacitance, and the detector chattered
+* 0.25 pF slows ovd to about 0.1 V/us; a fast edge kicked fb through X2c's overlap
+* capacitance, and the detector chattered
 Xcovd ovd vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* tail boost
+* After a load release the copy current, and with it the adaptive tail, is gone just
+* when ea_out must fall about 0.8 V across Cc. While ovd is low ten more bias units
+* join the tail (about 25 mV/us on Cc); the sink then finishes under the loop's
+* normal control. Nothing flows here while ovd is high.
+Xboost_on boost ovd vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboost_off boost nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboost_switch tail_ad boost boost_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xboost_source boost_source nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror load to vbias
 * W/L 0.1 keeps the load's own mismatch small against the weak-inversion pair
@@ -28,11 +38,15 @@ Xp2 ea_out d1 vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 
 Xt1 tail_ad nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xt2 tail_ad nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Cc, top plate on ea_out
+* 20 pF, 100 x 100 um. The bottom plate's substrate capacitance sits on cz, across
+* the small Rz, so ea_out sees only the top plate.
+Xcc ea_out cz sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
 * Rz control current
-* rz_ad sinks from the diode; each 20/2 copy carries about 20 times it
-Xq rz_ad rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xq2 ea_out rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* rz_ad sinks four adaptive units from the diode; the copy hands five times that to na
+Xq rz_ad rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fixed 2 nA sets Rz at no load
 * five 1/20 PMOS in series off the bias line
@@ -42,22 +56,19 @@ Xf3 f3 pb f2 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 Xf4 f4 pb f3 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xf5 na pb f4 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sink for the Rz diode
-* Xq2 hands ea_out back what the diode takes from it, so the diode adds no offset
-Xn1 na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xn2 rzg na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load-tracking Rz, cz to vss
+* In weak inversion Rz = Ut/(0.09 Ic), 160 MOhm at the fixed 2 nA. Above about
+* 100 nA the 2/10 diode leaves weak inversion and Rz flattens, 0.6 MOhm at 30 mA.
+* Areas of 20 and 4 x 14 um2 hold one sigma of Rz near 3% at no load.
+Xrd na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrz2 r1 na r2 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrz3 r2 na r3 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrz4 r3 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* load-tracking Rz
-* triode PMOS at the diode's Vsg, W/L a tenth of the diode's
-Xrd rzg rzg ea_out vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrz cz rzg ea_out vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* dead-band clamp across Rz
-* Rz conducts hard when ea_out falls, but saturates at a tenth of its control
-* current when ea_out rises; this native follower then recharges Cc from vbias
-Xdb vbias ea_out cz vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* Cc, bottom plate on vss
-* 20 pF: 100 x 100 um
-Xcc cz vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* dead-band clamp on cz
+* Rz saturates at 0.09 Ic when ea_out jumps up; this diode then takes the Cc
+* recharge current above about 0.4 V. It leaks about 20 pA at 0 V and 70 C, over
+* 1 GOhm across Rz. When ea_out falls, Rz conducts with drain and source exchanged.
+Xclamp cz cz vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends parq_ea

@@ -34,7 +34,7 @@ Xbiasp pb pb vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd
 vtail tail 0 0.7
 vdrv drv 0 2.0
 vrz rz 0 0.5
-Xadapt vbias_adapt vin 0 nb pb copy_adapt sense_adapt tsense tail drv rz parq_adapt
+Xadapt vbias_adapt vin 0 nb pb copy_adapt copy_adapt sense_adapt tsense tail drv rz parq_adapt
 
 * test switch and tester pin
 Xswitch vbias 0 tsense tpin on onb parq_tsw

@@ -1,0 +1,44 @@
+PARQ holder loop gain, opened at the holder amplifier's copy_fb gate
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include "../spice/parq.sp"
+.include "rig.sp"
+.include "rig_static.sp"
+Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin copy_d copy_fb holder_dut
+
+* the body under the whole part's instance path, so the shared first guesses apply
+.subckt holder_dut vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin copy_d copy_fb
+Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb fb copy_d copy_fb parq_body
+.ends holder_dut
+.nodeset v(xdut.fb)=0.6
+.param iload=1m
+
+Iload vout 0 dc {iload}
+
+* copy_d closes the holder at DC through Lbreak; the AC test signal enters through Cbreak.
+* The sweep starts at 1 mHz, well below the holder's pole (250 Hz to 1.6 kHz), and ends
+* at 1 GHz, where only the -50 dB feedthrough of the amplifier's gate is left.
+Lbreak copy_d copy_fb 1e15
+Cbreak copy_fb copy_ac 1e6
+Vac copy_ac 0 dc 0 ac 1
+
+.control
+op
+let vout_op_v = v(vout)
+
+* A first operating point can land on a false branch, with the res_xhigh_po divider
+* at kilovolts. A second try goes straight to gmin stepping, which found the
+* regulated point in every such case seen; the row on vout_op_error_pct judges it.
+if abs(vout_op_v/1.2-1) > 0.025
+  option noopiter
+  op
+  let vout_op_v = v(vout)
+end
+let vout_op_error_pct = abs(vout_op_v/1.2-1)*100
+let copy_offset_mv = 1e3*(v(copy_d)-v(xdut.xbody.vin_c))
+print vout_op_v vout_op_error_pct copy_offset_mv
+
+ac dec 20 1e-3 1e9
+let holder_gain = -v(copy_d)/v(copy_fb)
+wrdata holder_gain.txt holder_gain
+.endc
+.end

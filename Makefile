@@ -14,7 +14,7 @@ TMC_SOURCES := rtl/parq_tmc.sv rtl/parq_tmc_cosim.sv
 BENCHES := function iq dropout load_step loop accuracy psrr sense \
 	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late
 
-.PHONY: all rtl bench signoff test unit check-args pass-netlist $(BENCHES) clean
+.PHONY: all rtl bench signoff crossings test unit check-args pass-netlist $(BENCHES) clean
 
 all: rtl
 	$(MAKE) bench BENCH=function CORNER=$(CORNER) KIT=$(KIT)
@@ -48,6 +48,10 @@ pass-netlist:
 
 signoff: check-args rtl
 	signoff run $(CONFIG)
+
+# the corner crossings, run once by hand and kept out of CI
+crossings: rtl
+	signoff run crossings/parq_crossings.toml
 
 unit: rtl
 	@mkdir -p build

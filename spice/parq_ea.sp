@@ -46,7 +46,7 @@ Xcc ea_out cz sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * Rz control current
 * rz_ad sinks four adaptive units from the diode; the copy hands five times that to na
 Xq rz_ad rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fixed 2 nA sets Rz at no load
 * five 1/20 PMOS in series off the bias line
@@ -60,11 +60,9 @@ Xf5 na pb f4 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 * In weak inversion Rz = Ut/(0.09 Ic), 160 MOhm at the fixed 2 nA. Above about
 * 100 nA the 2/10 diode leaves weak inversion and Rz flattens, 0.6 MOhm at 30 mA.
 * Areas of 20 and 4 x 14 um2 hold one sigma of Rz near 3% at no load.
-Xrd na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrz2 r1 na r2 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrz3 r2 na r3 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrz4 r3 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrd na na vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrz2 r1 na vss vss sky130_fd_pr__nfet_01v8 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * dead-band clamp on cz
 * Rz saturates at 0.09 Ic when ea_out jumps up; this diode then takes the Cc

@@ -9,11 +9,12 @@ X2b ea_out fb tail_ad vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=
 X1b d1 vref tail_ad vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * overvoltage detector
-* A fifth input device on fb works against a 0.67 copy of the reference side, so ovd
-* falls once fb is about 10 mV high. Its drain does not reach ea_out, so the pair
-* stays balanced at fb = vref.
+* A fifth input device on fb works against a full copy of the reference side's two
+* devices, so ovd falls once fb is about 25 mV high (vout 50 mV). A 0.67 copy drawn
+* at L 15 tripped near balance at ss_cold, and the boost then chattered. The drain
+* does not reach ea_out, so the pair stays balanced at fb = vref.
 X2c ovd fb tail_ad vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpx ovd d1 vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpx ovd d1 vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.25 pF slows ovd to about 0.1 V/us; a fast edge kicked fb through X2c's overlap
 * capacitance, and the detector chattered
 Xcovd ovd vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -24,7 +25,7 @@ Xcovd ovd vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * join the tail (about 25 mV/us on Cc); the sink then finishes under the loop's
 * normal control. Nothing flows here while ovd is high.
 Xboost_on boost ovd vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xboost_off boost nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboost_off boost nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboost_switch tail_ad boost boost_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xboost_source boost_source nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -57,16 +58,24 @@ Xf4 f4 pb f3 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 Xf5 na pb f4 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load-tracking Rz, cz to vss
-* In weak inversion Rz = Ut/(0.09 Ic), 160 MOhm at the fixed 2 nA. Above about
-* 100 nA the 2/10 diode leaves weak inversion and Rz flattens, 0.6 MOhm at 30 mA.
-* Areas of 20 and 4 x 14 um2 hold one sigma of Rz near 3% at no load.
+* In weak inversion Rz = Ut/(0.09 Ic), 150 MOhm at the fixed 2 nA, and the diode
+* leaves weak inversion only near 30 mA. Eight devices in series, each 10/7: a triode
+* device in weak inversion stays linear only up to a few thermal voltages, so a rise
+* of ea_out that pushes cz up through Cc saturated a single device for milliseconds,
+* and the loop rang at 3 mA, ss_cold. In series each carries an eighth of the swing,
+* linear to about 0.6 V, and the chain saturates at eight times the current.
 Xrd na na vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrz2 r1 na vss vss sky130_fd_pr__nfet_01v8 w=5 l=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz2 r1 na r2 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz3 r2 na r3 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz4 r3 na r4 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz5 r4 na r5 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz6 r5 na r6 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz7 r6 na r7 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrz8 r7 na vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* dead-band clamp on cz
-* Rz saturates at 0.09 Ic when ea_out jumps up; this diode then takes the Cc
-* recharge current above about 0.4 V. It leaks about 20 pA at 0 V and 70 C, over
-* 1 GOhm across Rz. When ea_out falls, Rz conducts with drain and source exchanged.
+* clamp on cz
+* keeps cz within the 1.8 V devices' rating on a large rise; it leaks about 20 pA at
+* 0 V and 70 C, over 1 GOhm across Rz
 Xclamp cz cz vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends parq_ea

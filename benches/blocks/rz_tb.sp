@@ -1,0 +1,71 @@
+* parq_ea zero resistor Rz and its control chain, nominal and with mismatch
+* tt_mm with mismatch_factor 0 is the tt corner, so one model load serves both
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.include ../../spice/parq_bias.sp
+.include ../../spice/parq_ea.sp
+.options temp=27
+.param iadapt=7.5u
+
+* bias and a balanced amplifier
+vbias vbias 0 3.7
+vref vref 0 0.6
+xbias vbias 0 nb pb parq_bias
+xea vbias 0 vref vref ea_out nb pb tail_ad rz_ad parq_ea
+vout ea_out 0 2
+
+* adaptive branch into the 20-unit diode, as in parq_adapt; 7.5 uA is its
+* current at 30 mA (tt), 0.33 nA at no load
+iadapt vbias mirror dc {iadapt}
+xmirror mirror mirror 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=20 m=20
+xrz_ad rz_ad mirror 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+xtail_ad tail_ad mirror 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
+
+.control
+set num_threads=1
+
+* Rz is the two series triode devices at vds near 0, since no dc flows through Cc
+
+* nominal, no load and 30 mA
+alterparam mismatch_factor=0
+alterparam iadapt=0.33n
+reset
+op
+let rz_noload_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds])/1e6
+let ic_noload_na = @m.xea.xrd.msky130_fd_pr__nfet_01v8[id]*1e9
+print rz_noload_mohm ic_noload_na
+alterparam iadapt=7.5u
+reset
+op
+let rz_30ma_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds])/1e6
+let ic_30ma_ua = @m.xea.xrd.msky130_fd_pr__nfet_01v8[id]*1e6
+print rz_30ma_mohm ic_30ma_ua
+
+* mismatch, 30 samples at each end
+* every op opens a new plot, so the samples are kept in shell lists, in ohm
+alterparam mismatch_factor=1
+setseed 1
+foreach load 0.33n 7.5u
+  alterparam iadapt=$load
+  set samples = ( )
+  repeat 30
+    reset
+    op
+    let sample = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds])
+    set samples = ( $samples $&sample )
+  end
+  let rz = vector(30)
+  let index = 0
+  foreach value $samples
+    let rz[index] = $value
+    let index = index + 1
+  end
+  let rz_mean = mean(rz)
+  let rz_sigma_pct = 100*sqrt(mean((rz - rz_mean)^2))/rz_mean
+  let rz_3sigma_pct = 3*rz_sigma_pct
+  let rz_min_pct = 100*(vecmin(rz)/rz_mean - 1)
+  let rz_max_pct = 100*(vecmax(rz)/rz_mean - 1)
+  echo "adaptive current $load"
+  print rz_mean rz_sigma_pct rz_3sigma_pct rz_min_pct rz_max_pct
+end
+.endc
+.end

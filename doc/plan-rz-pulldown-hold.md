@@ -100,3 +100,30 @@ README states that it never exceeds Vbias.
 | hold and soft start | Vbias current with Vin at 0 (new row), start-up overshoot at 0.5, 1 and 4.7 uF and 0, 10 uA, 1 mA |
 | reverse clamp | a Vin collapse bench with its row at 1.95 V |
 | cascode hold | copy and sense drain-source maxima in the start-up benches |
+
+## Addendum: Rz back at ea_out, with a small control current
+
+Section 1 was built and failed in large signal. With Rz from cz to vss, any fast rise of
+ea_out (a soft start, a load step up) pumps cz up to the dead-band clamp at about 0.4 V,
+and cz then decays only through the saturation current of the weak-inversion Rz device,
+0.09 I_c, which takes milliseconds at 1 mA. Cc is disconnected meanwhile, and at ss_cold
+the loop rang for 300 us after a 1 to 3 mA step (copy drain 116 mV off vin, ratios bench).
+A clamp that acts near 0.1 V cannot be a diode: a native diode of W 1 L 20 is 125 MOhm at
+0 V at tt and 21 MOhm at ff, 70 C, well below Rz at no load.
+
+So Rz returns to ea_out as in the first cut, where the native follower from vbias to cz
+(gate on ea_out) limits the voltage across Rz to about its own threshold, and Rz conducts
+hard the other way. The control current still flows out of ea_out through the diode and is
+handed back by a PMOS copy, so it is cut to a tenth of the tail or less at every load:
+
+| Load | Tail | I_c through the diode | Rz |
+|---|---|---|---|
+| 0 | 100 nA | 1 nA (fixed) | about 150 MOhm |
+| 100 uA | 185 nA | about 10 nA | about 15 MOhm |
+| 30 mA | 3.3 uA | about 0.33 uA | about 0.5 MOhm |
+
+The diode is W 8 L 2 and Rz W 4 L 6 (ratio 0.17), both 5 V PMOS on the amplifier's
+n-well. The copy that hands the adaptive part back is a W 2 L 4 sibling of the W 4 L 4
+copy that feeds the diode's sink, so a 5% mismatch between them is under 1% of the tail
+(about 0.4 mV at fb). The fixed 1 nA is not handed back, a systematic 1% of the no-load
+tail. Everything else in the plan stands.

@@ -11,8 +11,9 @@ PYTHON ?= python3
 TMC_VVP := build/tmc/parq_tmc_cosim.vvp
 TMC_SOURCES := rtl/parq_tmc.sv rtl/parq_tmc_cosim.sv
 
-BENCHES := function iq dropout load_step loop accuracy psrr sense \
-	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late
+BENCHES := function iq dropout load_step loop holder_loop accuracy psrr sense \
+	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late \
+	vin_absent collapse
 
 .PHONY: all rtl bench signoff crossings test unit check-args pass-netlist $(BENCHES) clean
 
@@ -36,7 +37,7 @@ bench: check-args rtl
 $(BENCHES):
 	$(MAKE) bench BENCH=$@ CORNER=$(CORNER) KIT=$(KIT)
 
-# a block's own bench, by hand: make block-bias (bias, div, pass, adapt, tmc)
+# a block's own bench, by hand: make block-bias (bias, div, pass, adapt, rz, pwell, tmc)
 block-%: rtl
 	@mkdir -p build/blocks
 	sed 's#$$ROOT#$(CURDIR)#g; s#\.\./\.\./#$(CURDIR)/#g' benches/blocks/$*_tb.sp > build/blocks/$*_tb.sp

@@ -6,7 +6,7 @@ Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 .nodeset v(xdut.fb)=0.6
 
 * A DC sweep here fell back to a transient operating point at most points, so the
-* part powers up once and, from 3 ms, steps through the loads at Vin 1.5 V and then
+* part powers up once and, from 3 ms, after 0.5 ms at 1 mA, steps through the loads at Vin 1.5 V and then
 * 1.95 V, 200 us a step.
 .param vdd=3.7 vin=1.8 vlogic=1.8 vref=0.6
 Vbias_src vbias_s 0 dc {vdd} pwl(0 0 10u 0 110u {vdd})
@@ -17,7 +17,7 @@ Vref_src vref_s 0 dc {vref}
 Rvref_src vref_s vref 1k
 Vlogic_src vlogic_s 0 dc {vlogic} pwl(0 0 10u 0 110u {vlogic})
 Rvlogic_src vlogic_s vlogic 10
-Iload vout 0 dc 0 pwl(0 0 3000u 0 3001u 1m 3200u 1m 3201u 3m 3400u 3m 3401u 10m 3600u 10m
+Iload vout 0 dc 0 pwl(0 0 2500u 0 2501u 1m 3200u 1m 3201u 3m 3400u 3m 3401u 10m 3600u 10m
 + 3601u 30m 4000u 30m 4001u 10m 4200u 10m 4201u 3m 4400u 3m 4401u 1m)
 Resr vout vout_esr 5m
 Cout vout_esr 0 1u

@@ -7,7 +7,8 @@ Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 * Operating points alone found false states at 30 mA, so the part powers up once in
 * sense-out and steps through 16 points: Vin 1.5 V then 1.95 V; at each, tpin at vbias
 * then at vin + 0.3 V; at each, loads of 1, 3, 10 and 30 mA, 150 us apiece, from 3 ms
-* on. Load steps within about 2 ms of power-up still ring at ss_cold, while cz carries
+* on, after 0.5 ms at 1 mA, since a step from no load takes longer than 150 us to
+* settle on 1 uF. Load steps within about 2 ms of power-up still ring at ss_cold, while cz carries
 * the charge of the soft start, so the points wait that out.
 * N is 400 pass units over 8 sense units.
 .param vdd=3.7 vin=1.8 vlogic=1.8 vref=0.6
@@ -32,7 +33,7 @@ Rrst rst_s rst_n 10k
 Vtpin_hold tpin_s 0 dc {vdd} pwl(0 0 10u 0 110u {vdd} 3600u {vdd} 3610u 1.8 4200u 1.8 4210u {vdd} 4800u {vdd}
 + 4810u 2.25)
 Rtpin_hold tpin_s tpin 100
-Iload vout 0 dc 0 pwl(0 0 3000u 0 3001u 1m 3150u 1m 3151u 3m 3300u 3m 3301u 10m 3450u 10m
+Iload vout 0 dc 0 pwl(0 0 2500u 0 2501u 1m 3150u 1m 3151u 3m 3300u 3m 3301u 10m 3450u 10m
 + 3451u 30m 3600u 30m 3601u 1m 3750u 1m 3751u 3m 3900u 3m 3901u 10m 4050u 10m
 + 4051u 30m 4200u 30m 4201u 1m 4350u 1m 4351u 3m 4500u 3m 4501u 10m 4650u 10m
 + 4651u 30m 4800u 30m 4801u 1m 4950u 1m 4951u 3m 5100u 3m 5101u 10m 5250u 10m

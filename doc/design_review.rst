@@ -29,9 +29,10 @@ from the schematic.
      - A threshold-stack gate clamp moves 0.12 V a device over the corners and holds
        2.0 to 2.2 V at ss, 0 C, over the 1.95 V rating.
      - serious
-     - Partly fixed: the clamp is one wide PMOS referenced to a bias current in a
-       res_xhigh_po above vout, so one threshold and a resistor ratio set it, not a
-       stack. It is not yet referenced to vref; that stays open.
+     - Partly fixed: the clamp is one wide PMOS whose gate sits on a bias unit in an
+       lvt diode above vout, so one threshold and one diode set it, not a stack. A twin
+       referenced to vin holds the gate within the rating of the lower rail. It is not
+       referenced to vref, and it is not yet run with mismatch, so that stays open.
      - rows pass_on_vgs, startup_bias_first_vgs and startup_vin_first_vgs at every corner
    * - R3
      - The native follower cannot give 1.5 V of gate drive at Vbias 3.3 V; dropout
@@ -135,3 +136,172 @@ from the schematic.
      - The sense bench runs tpin at both ends, with Vin at 1.5 and 1.95 V, and
        reports the worst error.
      - the specification's sense_error row
+
+Review of the first landing
+---------------------------
+
+The first transistor-level PARQ was reviewed by reading its netlists and rerunning its
+benches (V1 to V13). Figures in the fix column are from the schematic, in `signoff sim`
+runs at the corner named or in the whole run whose figures the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - Dropout read 254 mV at ss_cold from one false point of its DC sweep.
+     - serious
+     - Vin ramps from 1.8 to 1.0 V in 2 ms from the regulated operating point; 88.8 mV
+       at ss_cold, with the gate drive printed.
+     - the specification's dropout row; row dropout_operating_point
+   * - V2
+     - The Rz control current (2.35 uA in, 2.67 uA out of ea_out at 30 mA, ss_cold)
+       unbalances the pair, about -2% at 30 mA.
+     - serious
+     - Rz runs from cz to vss with Cc's top plate on ea_out, so no control current
+       reaches ea_out. Load regulation is printed by the accuracy bench.
+     - the specification's vout_low and vout_high rows; accuracy.load_regulation_mv
+   * - V3
+     - The bang-bang discharge leaves the output 10 to 25 mV high at no load.
+     - serious
+     - A 5 V PMOS pull-down from vout, steered by ea_out through a 5 V follower, so the
+       stage sinks under the loop's control; the ovd detector now only boosts the tail.
+       The probe window still sees the release recovery at 0.5 uF (open).
+     - rows release_recovery, phase_margin_sink, probe_ringing
+   * - V4
+     - Rz rests on small weak-inversion devices; 32 degrees with mismatch at tt.
+     - serious
+     - The Rz cell (a 20/10 diode and eight 10/7 devices in series) and its control
+       mirror were sized from their spread; the Rz block bench gives one sigma of 14% at
+       no load and 4.8% at 30 mA, the no-load part set by the pb line.
+     - Rz block bench (benches/blocks); row phase_margin_mismatch, now also at no load
+   * - V5
+     - Operating points land on false branches.
+     - serious
+     - Every operating-point bench prints its output, tries once more through gmin
+       stepping when it is off, and a row fails outside 1.2 V plus or minus 2.5%.
+     - rows loop_operating_point, loop_operating_point_mismatch, holder_operating_point,
+       psrr_operating_point, dropout_operating_point
+   * - V6
+     - The p-well junctions are capacitors because the kit's diode made vout climb.
+     - moderate
+     - The kit's diode carries 2e-13 ohm of series resistance at this area, which
+       injects about 1.5 C V/h into vout in the solver. The capacitors stay, at the
+       kit's 1.1 pF and 0.33 pF.
+     - p-well block bench; design notes
+   * - V7
+     - The copy-drain holder's stability is not shown.
+     - serious
+     - holder_loop bench, opened at the holder's input with its real loads; 69 degrees
+       or more at every corner and load.
+     - the specification's holder_phase_margin row
+   * - V8
+     - The R2 row describes a res_xhigh_po clamp reference that was not built.
+     - minor
+     - Corrected above.
+     - this table
+   * - V9
+     - With Vin at 0 the part draws 6.8 uA at tt and 233 uA at ff_hot from Vbias.
+     - serious
+     - parq_pok detects vin and the running bias; hold turns the pull-up off, ties the
+       gate to vout and holds the cascode gate at vss; ss then releases ea_out and the
+       cascode slowly.
+     - row vin_absent_current
+   * - V10
+     - A Vbias-first start-up overshoots 320 mV with 0.5 uF and 10 uA.
+     - serious
+     - The same hold and soft start; both overshoot rows cover 0.5, 1 and 4.7 uF at 0,
+       10 uA and 1 mA.
+     - rows startup_bias_first_overshoot, startup_vin_first_overshoot
+   * - V11
+     - A 1 us Vin collapse puts 2.5 V from gate to drain on the pass device.
+     - moderate
+     - A second gate clamp referenced to vin, and hold ties the gate to vout.
+     - collapse bench; row collapse_gate_vin (0 and 30 mA, normal and pass-on)
+   * - V12
+     - The copy and sense fingers see 2.03 V at ss, 0 C, Vbias 4.2 V, Vin first.
+     - moderate
+     - The cascode gate stays at vss while hold is high and rises with ss.
+     - rows startup_*_copy_vds and startup_*_sense_vds; the crossings run
+   * - V13
+     - Benches held tpin at Vbias's final value while Vbias was at 0.
+     - serious
+     - tpin follows vbias through 100 Ohm in every bench; the README states the rule.
+     - every bench (rig_static.sp, sense, function, vlogic_late)
+
+Review of the revision plan
+---------------------------
+
+The plan for V2, V3, V4 and V9 (doc/plan-rz-pulldown-hold.md) went to a reviewer who had
+only the specification, the architecture and that plan (F1 to F5), and its addendum, which
+moved Rz back to ea_out, to a second one (G1 to G4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - The planned lvt PMOS pull-down sees 3.85 V from gate to drain in pass-on.
+     - serious
+     - The pull-down is a 5 V PMOS steered by ea_out through a 5 V follower.
+     - pass_on bench; design notes
+   * - F2
+     - A reverse clamp gated by vout stacks its threshold on the 1.9 V gate clamp, so a
+       10 mV/us Vin step in pass-on gives 2.03 V from gate to vin.
+     - serious
+     - The reverse clamp was dropped; a second gate clamp referenced to vin holds the
+       gate within the rating of the lower rail.
+     - row collapse_gate_vin with pass_mode 1
+   * - F3
+     - In a collapse with the gate at vss, Cout discharges through the npn formed by the
+       drain, the p-well and the deep n-well, about 100 mA from Vbias.
+     - serious
+     - hold ties the gate to vout, so the channel opens in reverse once vout - vin
+       passes a threshold; the bench prints the peak Vbias current (1.8 mA at tt, 30 mA).
+     - collapse bench (ibias_peak_ma, vout_vin_max_v)
+   * - F4
+     - A 10 ms Vin ramp releases hold at 0.85 V, the loop saturates before regulation,
+       and the output overshoots about 60 mV by hand.
+     - moderate
+     - Not fixed: a comparator of vin against vref would cost about 100 nA and area.
+     - none yet; listed in signoff/pending
+   * - F5
+     - The Rz mirror ratio appeared to change I_c by 0.8 or 20 times.
+     - minor
+     - Not a fault as drawn (four units times five equals the first cut's one unit
+       times twenty); the ratio has since moved to 0.5 for the loop window.
+     - the specification's phase_margin row
+   * - G1
+     - With Rz at ea_out, the follower clamps only to its turn-on voltage and Rz then
+       saturates for about 200 us after a 10 uA to 30 mA step.
+     - serious
+     - The addendum was built, gave margins from 5 to 85 degrees over the grid, and was
+       withdrawn; Rz stays at the ground side as an eight-device chain.
+     - the specification's phase_margin row; design notes
+   * - G2
+     - With the addendum's sizes Rz reads 235 to 315 MOhm at no load and 1 to 1.3 MOhm
+       at 30 mA, off the planned law.
+     - serious
+     - Withdrawn with the addendum (measured 294 MOhm and 1.08 MOhm at tt).
+     - design notes
+   * - G3
+     - At no load, ff, 70 C, the follower's leakage (0.37 nA) exceeds Rz's saturation
+       current, and the diode runs out of headroom.
+     - moderate
+     - Withdrawn with the addendum (0.36 nA and cz 35 mV above ea_out measured).
+     - design notes
+   * - G4
+     - The hand-back copy and its drain voltage add several mV of load-dependent offset.
+     - moderate
+     - Withdrawn with the addendum; no control current reaches ea_out in the built design.
+     - the specification's vout_low and vout_high rows

@@ -127,3 +127,21 @@ n-well. The copy that hands the adaptive part back is a W 2 L 4 sibling of the W
 copy that feeds the diode's sink, so a 5% mismatch between them is under 1% of the tail
 (about 0.4 mV at fb). The fixed 1 nA is not handed back, a systematic 1% of the no-load
 tail. Everything else in the plan stands.
+
+## Outcome
+
+The addendum was built and withdrawn: over the phase-margin grid it gave margins from 5 to
+85 degrees, because the follower's own leakage saturates the small Rz at light load, and
+its reviewer showed the same saturation after every large step. The built design keeps Rz
+at the ground side, with these changes from sections 1 to 4.
+
+- Rz is a chain of eight nfet_01v8 of W 10 L 7 in series at the gate of a W 20 L 10 diode,
+  fed by the fixed 2 nA and half of the four adaptive units. Each device carries an eighth
+  of the swing on cz, so the chain stays linear to about 0.6 V.
+- The pull-down is a 5 V PMOS (W 200 L 0.5, n-well on vout) whose gate is ea_out shifted
+  down by a 5 V follower on one bias unit, not an lvt device on the pass gate.
+- The overvoltage detector stays, with a full-size copy of the reference side, and adds
+  ten bias units to the tail while fb is about 25 mV high.
+- The reverse clamp is replaced by a second gate clamp referenced to vin, and hold ties
+  the pass gate to vout. Hold no longer pulls ea_out to vss; the soft-start clamp holds it
+  near |Vtp| instead, so Cc starts from there.

@@ -28,83 +28,108 @@ with fast ones, and vref is 0.6 V throughout.
 
 Each row has the figure and limit of the matching row of the sign-off. The loop rows are at
 5 mOhm ESR, the start-up rows at no load and 4.7 uF, and the holder and collapse rows at no
-load and 30 mA, collapse both regulating and in pass-on. Dropout is defined at Vbias 3.3 V,
+load and 30 mA, collapse both regulating and in pass-on. phase_margin_sink pushes 2 uA into
+the output, at both ends of the output capacitor. Dropout is defined at Vbias 3.3 V,
 so its bench runs at 3.3 V at every crossing and sets Vin itself. At ss_cold_hv and
 ff_hot_lv it is therefore the same simulation as at ss_cold and ff_hot. The ratios, pass_on
 and sense benches sweep Vin and the load themselves, so their Vin does not come from the
 crossing. The load-step bench also prints the output 1 ms after the release, and the
 start-up benches print the overshoot, so their rows (release_recovery and the two overshoot
-rows) were judged from the same runs. The sense bench was to run with nominal models and no
-samples.
+rows) were judged from the same runs. The sense deck loads the kit's statistical models,
+which signoff runs only under a row with samples, so we gave the sense row four mismatch
+samples. The specification's row takes ten at its own three corners. signoff ran the
+sense row at ss_cold_hv only, as the last section explains.
 
 ## Results
 
-All figures are from the schematic netlists, in the run `make crossings` (`signoff run
-crossings/parq_crossings.toml`) on 24 December 2026 at commit bc964b2, with the SPICE
-options rshunt=1e12, method=gear and reltol=1e-4. The verdict was SIGNOFF FAIL, with 24 of
-27 rows met. Misses are in bold.
+All figures are from one run, make crossings, that is signoff run
+crossings/parq_crossings.toml, on 24 December 2026, on the schematic netlists, with the SPICE
+options rshunt=1e12, method=gear and reltol=1e-4. The verdict was SIGNOFF FAIL, with 25 of
+28 rows met. copy_drain, release_recovery and sense_error missed, and the sense row gave no
+value at three of the crossings. Misses and crossings without a value are in bold. A load
+of 2 uA sunk is 2 uA pushed into the output.
 
 | Row | Condition | Limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | bias_startup | – | at least 20 nA | 39.79 | 67.58 | 53.79 | 49.87 |
-| copy_drain | – | at most 20 mV | 3.048 | 1.741 | 0.9681 | 4.139 |
-| holder_phase_margin | no load | at least 45 deg | 70.79 | 88.62 | 69.45 | 104.3 |
-| holder_phase_margin | 30 mA | at least 45 deg | 88.82 | 89.13 | 88.90 | 89.09 |
-| holder_operating_point | no load | at most 2.5 % | 0.3771 | 0.2000 | 0.08862 | 0.5019 |
-| holder_operating_point | 30 mA | at most 2.5 % | 0.02804 | 0.1654 | 0.2180 | 0.0001463 |
-| dropout | Vbias 3.3 V | at most 200 mV | 78.64 | 83.98 | 82.00 | 81.22 |
-| dropout_operating_point | Vbias 3.3 V | at most 2.5 % | 0.1573 | 0.1533 | 0.1996 | 0.1225 |
-| phase_margin | 10 uA, 0.5 uF | at least 45 deg | 82.00 | 80.10 | 84.12 | 74.30 |
-| phase_margin | 1 mA, 0.5 uF | at least 45 deg | 95.20 | 98.92 | 97.10 | 98.13 |
-| phase_margin | 30 mA, 0.5 uF | at least 45 deg | 47.78 | 58.37 | 59.58 | 50.92 |
-| phase_margin | 10 uA, 4.7 uF | at least 45 deg | 45.56 | **44.39, missed** | 53.30 | **38.75, missed** |
-| phase_margin | 1 mA, 4.7 uF | at least 45 deg | 61.87 | 53.28 | 58.55 | 56.59 |
-| phase_margin | 30 mA, 4.7 uF | at least 45 deg | 87.65 | 93.41 | 94.62 | 88.68 |
-| loop_operating_point | 10 uA, 0.5 uF | at most 2.5 % | 0.3102 | 0.1592 | 0.04002 | 0.4434 |
-| loop_operating_point | 1 mA, 0.5 uF | at most 2.5 % | 0.1009 | 0.01308 | 0.05005 | 0.1670 |
-| loop_operating_point | 30 mA, 0.5 uF | at most 2.5 % | 0.02781 | 0.1653 | 0.2179 | 0.0003757 |
-| loop_operating_point | 10 uA, 4.7 uF | at most 2.5 % | 0.3102 | 0.1592 | 0.04002 | 0.4434 |
-| loop_operating_point | 1 mA, 4.7 uF | at most 2.5 % | 0.1009 | 0.01308 | 0.05005 | 0.1670 |
-| loop_operating_point | 30 mA, 4.7 uF | at most 2.5 % | 0.02781 | 0.1653 | 0.2179 | 0.0003757 |
-| undershoot | – | at most 150 mV | 46.20 | 48.59 | 43.17 | 51.82 |
-| release_recovery | – | at most 5 mV | 4.094 | **5.239, missed** | **5.868, missed** | 4.905 |
-| iq | – | at most 2 uA | 0.4746 | 1.415 | 0.6375 | 1.438 |
+| copy_drain | – | at most 20 mV | **65.43, missed** | 1.781 | 18.69 | 4.098 |
+| holder_phase_margin | no load | at least 45 deg | 70.79 | 88.62 | 69.45 | 104.4 |
+| holder_phase_margin | 30 mA | at least 45 deg | 88.82 | 89.15 | 88.87 | 89.10 |
+| holder_operating_point | no load | at most 2.5 % | 0.3777 | 0.2080 | 0.08908 | 0.5123 |
+| holder_operating_point | 30 mA | at most 2.5 % | 0.02800 | 0.1649 | 0.2179 | 0.0006785 |
+| dropout | Vbias 3.3 V | at most 200 mV | 78.63 | 83.96 | 82.01 | 81.19 |
+| dropout_operating_point | Vbias 3.3 V | at most 2.5 % | 0.1573 | 0.1527 | 0.1991 | 0.1218 |
+| phase_margin | 10 uA, 0.5 uF | at least 45 deg | 78.43 | 71.24 | 65.58 | 80.32 |
+| phase_margin | 1 mA, 0.5 uF | at least 45 deg | 78.59 | 82.36 | 77.93 | 82.76 |
+| phase_margin | 30 mA, 0.5 uF | at least 45 deg | 51.12 | 54.43 | 56.05 | 51.38 |
+| phase_margin | 10 uA, 4.7 uF | at least 45 deg | 64.77 | 64.30 | 68.90 | 59.02 |
+| phase_margin | 1 mA, 4.7 uF | at least 45 deg | 63.95 | 58.92 | 62.26 | 60.51 |
+| phase_margin | 30 mA, 4.7 uF | at least 45 deg | 74.19 | 81.71 | 83.56 | 75.24 |
+| loop_operating_point | 10 uA, 0.5 uF | at most 2.5 % | 0.3107 | 0.1672 | 0.04049 | 0.4533 |
+| loop_operating_point | 1 mA, 0.5 uF | at most 2.5 % | 0.1010 | 0.01514 | 0.04993 | 0.1689 |
+| loop_operating_point | 30 mA, 0.5 uF | at most 2.5 % | 0.02777 | 0.1647 | 0.2177 | 0.0009080 |
+| loop_operating_point | 10 uA, 4.7 uF | at most 2.5 % | 0.3107 | 0.1672 | 0.04049 | 0.4533 |
+| loop_operating_point | 1 mA, 4.7 uF | at most 2.5 % | 0.1010 | 0.01514 | 0.04993 | 0.1689 |
+| loop_operating_point | 30 mA, 4.7 uF | at most 2.5 % | 0.02777 | 0.1647 | 0.2177 | 0.0009080 |
+| phase_margin_sink | 2 uA sunk, 0.5 uF | at least 45 deg | 66.75 | 69.75 | 67.90 | 70.16 |
+| phase_margin_sink | 2 uA sunk, 4.7 uF | at least 45 deg | 69.53 | 62.42 | 63.73 | 66.22 |
+| undershoot | – | at most 150 mV | 49.09 | 51.01 | 45.89 | 54.64 |
+| release_recovery | – | at most 5 mV | **5.896, missed** | **7.042, missed** | **10.19, missed** | **6.020, missed** |
+| iq | – | at most 2 uA | 0.4745 | 1.415 | 0.6374 | 1.436 |
 | pass_on_vgs | – | at most 1.95 V | 1.548 | 1.311 | 1.306 | 1.290 |
-| vlogic_late_mode | – | at most 0.5 V | 0.2698 | 0.1080 | 0.2585 | 0.1142 |
-| vlogic_late_vout | – | at most 2.5 % | 0.1007 | 0.01290 | 0.05020 | 0.1668 |
-| sense_error | – | at most 20 % | no value | no value | no value | no value |
-| vin_absent_current | – | at most 2 uA | 0.4025 | 0.9578 | 0.5315 | 0.8133 |
-| collapse_gate_vin | no load, regulating | at most 1.95 V | 1.459 | 1.272 | 1.406 | 1.290 |
-| collapse_gate_vin | no load, pass-on | at most 1.95 V | 1.657 | 1.421 | 1.691 | 1.411 |
-| collapse_gate_vin | 30 mA, regulating | at most 1.95 V | 1.737 | 1.473 | 1.699 | 1.515 |
+| vlogic_late_mode | – | at most 0.5 V | 0.2698 | 0.1080 | 0.2584 | 0.1144 |
+| vlogic_late_vout | – | at most 2.5 % | 0.08587 | 0.01497 | 0.05012 | 0.1687 |
+| sense_error | sample 1 | at most 20 % | **98.69, missed** | **no value** | **no value** | **no value** |
+| sense_error | sample 2 | at most 20 % | **97.72, missed** | **no value** | **no value** | **no value** |
+| sense_error | sample 3 | at most 20 % | **93.08, missed** | **no value** | **no value** | **no value** |
+| sense_error | sample 4 | at most 20 % | **98.89, missed** | **no value** | **no value** | **no value** |
+| vin_absent_current | – | at most 2 uA | 0.4330 | 0.7519 | 0.5745 | 0.5887 |
+| collapse_gate_vin | no load, regulating | at most 1.95 V | 1.443 | 1.260 | 1.396 | 1.278 |
+| collapse_gate_vin | no load, pass-on | at most 1.95 V | 1.657 | 1.421 | 1.692 | 1.411 |
+| collapse_gate_vin | 30 mA, regulating | at most 1.95 V | 1.744 | 1.481 | 1.703 | 1.522 |
 | collapse_gate_vin | 30 mA, pass-on | at most 1.95 V | 1.655 | 1.419 | 1.673 | 1.410 |
-| startup_bias_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.060 | 1.044 | 1.108 | 1.000 |
-| startup_bias_first_vout | no load, 4.7 uF | at most 2.5 % | 1.381 | 0.2952 | 1.222 | 1.534 |
-| startup_bias_first_overshoot | no load, 4.7 uF | at most 30 mV | 16.59 | 17.63 | 14.76 | 19.56 |
-| startup_bias_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7377 | 0.4048 | 0.6394 | 0.7358 |
-| startup_bias_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.2534 | 0.2681 | 0.2498 | 0.3313 |
-| startup_vin_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.172 | 0.9104 | 0.9336 | 0.9649 |
-| startup_vin_first_vout | no load, 4.7 uF | at most 2.5 % | 1.282 | 0.3297 | 1.224 | 1.248 |
-| startup_vin_first_overshoot | no load, 4.7 uF | at most 30 mV | 15.39 | 17.64 | 14.76 | 15.08 |
-| startup_vin_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7394 | 0.3597 | 0.5439 | 0.7440 |
-| startup_vin_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.4191 | 0.2173 | 0.5255 | 0.1626 |
+| startup_bias_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.021 | 1.002 | 1.050 | 0.9772 |
+| startup_bias_first_vout | no load, 4.7 uF | at most 2.5 % | 0.6392 | 0.4613 | 0.3069 | 1.502 |
+| startup_bias_first_overshoot | no load, 4.7 uF | at most 30 mV | 7.671 | 16.16 | 3.683 | 18.65 |
+| startup_bias_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7504 | 0.3893 | 0.5486 | 0.7367 |
+| startup_bias_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.2508 | 0.2681 | 0.2488 | 0.3313 |
+| startup_vin_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.172 | 0.9103 | 0.9336 | 0.9649 |
+| startup_vin_first_vout | no load, 4.7 uF | at most 2.5 % | 0.3652 | 0.8205 | 0.2200 | 0.8423 |
+| startup_vin_first_overshoot | no load, 4.7 uF | at most 30 mV | 4.383 | 12.17 | 2.640 | 10.11 |
+| startup_vin_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7842 | 0.3602 | 0.5434 | 0.7503 |
+| startup_vin_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.4236 | 0.2170 | 0.5250 | 0.1752 |
 
 ## Misses and missing figures
 
-**Phase margin at 10 uA with 4.7 uF.** The loop gives 38.75 degrees at ff_rc_high and 44.39
-degrees at ff_hot_lv, against at least 45. In both runs the loop gain crosses 0 dB once, at
-164 Hz and 221 Hz, and the operating point is regulated (0.44 % and 0.16 % off 1.2 V), so
-these are real margins and not a false branch. The same point at ss_cold_hv holds 45.56
-degrees, which is barely within the limit.
+**Copy drain at ss_cold_hv.** copy_drain reads 65.43 mV at ss_cold_hv, against at most 20.
+The ratios bench reads the copy drain against vin at eight points of one transient. At
+ss_cold_hv the first two points, 1 mA at 3.2 ms and 3 mA at 3.4 ms, both at Vin 1.5 V, read
+-25.9 mV and 65.4 mV, and the other six stay within 2.3 mV. ss_rc_low meets the limit, but
+at the same two points it reads 18.7 mV and 17.3 mV. The log shows no error, and the bench
+prints only these offsets, so the run does not show why the drain is off at the first points.
 
-**Output 1 ms after the release.** release_recovery reads 5.87 mV at ss_rc_low and 5.24 mV
-at ff_hot_lv, against at most 5. In both runs the output is still below its value before
-the step (1.1946 V against 1.2005 V at ss_rc_low, 1.1967 V against 1.2019 V at ff_hot_lv).
-The bench prints only these measures, so the run does not show why it has not come back.
+**Output 1 ms after the release.** release_recovery misses at all four crossings. In every
+run the output 1 ms after the release is still below its value before the step.
 
-**Sense error, no value.** The sense row failed at every crossing without a simulation. The
-sense deck loads the kit's statistical tt_mm library, and signoff runs such a deck only
-under a row with samples, so it stopped with "the deck of bench sense asks for statistical
-models, which only a row's samples = N turns on". No log was written. A nominal sense
-figure needs a deck that loads the nominal models, and we did not change the bench for this
-run.
+| Crossing | Before the step | 1 ms after the release | Difference |
+|---|---|---|---|
+| ss_cold_hv | 1.2037 V | 1.1978 V | 5.896 mV |
+| ff_hot_lv | 1.2020 V | 1.1950 V | 7.042 mV |
+| ss_rc_low | 1.2005 V | 1.1903 V | 10.19 mV |
+| ff_rc_high | 1.2054 V | 1.1994 V | 6.020 mV |
+
+The logs show no error, and the bench prints only these measures, so the run does not show
+why the output has not come back.
+
+**Sense error at ss_cold_hv.** All four samples miss, from 93.08 % to 98.89 %. The bench
+reads the test-pin current at 16 points, and in every sample the misses are at the first
+two or three, at 1, 3 and 10 mA with Vin 1.5 V and tpin at Vbias. At the first point, after
+0.65 ms at 1 mA, the pin carries between 0.22 uA and 11.1 uA against the 20 uA of load/50.
+From the fourth point, at 30 mA, on, every reading of every sample is within 7.1 % of load/50.
+The logs show no error, so the run does not show why the first points read so low.
+
+**Sense error at the other three crossings, no value.** signoff runs a row with samples at
+the typical corner unless the row names its corners, as its manual says under "spec: the
+specification table". No crossing is typical, and signoff ran the row at ss_cold_hv alone.
+No sense simulation ran at ff_hot_lv, ss_rc_low and ff_rc_high, so there is no log there,
+and we count the row as failed at those three crossings.

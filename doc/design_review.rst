@@ -177,8 +177,9 @@ runs at the corner named or in the whole run whose figures the README gives.
      - Rz rests on small weak-inversion devices; 32 degrees with mismatch at tt.
      - serious
      - The Rz cell (a 20/10 diode and eight 10/7 devices in series) and its control
-       mirror were sized from their spread; the Rz block bench gives one sigma of 14% at
-       no load and 4.8% at 30 mA, the no-load part set by the pb line.
+       mirror were sized from their spread; the Rz block bench (30 samples, tt) gives
+       158 MOhm with one sigma of 15% at no load and 0.52 MOhm with 5.9% at 30 mA, the
+       no-load spread set by the pb line.
      - Rz block bench (benches/blocks); row phase_margin_mismatch, now also at no load
    * - V5
      - Operating points land on false branches.

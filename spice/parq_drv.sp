@@ -54,10 +54,10 @@ Xlk gate vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * there, not from vss: a release from vss made ea_out jump by a volt at the amplifier's
 * full slew, which saturated Rz and left cz 0.5 V up for milliseconds at ss_cold, and
 * the loop rang on the next load step. After release ea_out stays under ss + |Vtp| as
-* ss ramps, so vout rises at the ramp's rate. The pass gate is tied to vout, not vss: if vin collapses
-* under a charged output, the channel opens in reverse once vout - vin passes a
-* threshold, and the p-well junction, the base of an npn whose collector is the deep
-* n-well on vbias, stays off.
+* ss ramps, so vout rises at the ramp's rate. The pass gate is tied to vout, not vss:
+* if vin collapses under a charged output, the channel opens in reverse once vout - vin
+* passes a threshold, and the p-well junction, the base of an npn whose collector is the
+* deep n-well on vbias, stays off.
 Xhold_gate gate hold vout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsoft_ea vss ss ea_out ea_out sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -45,7 +45,7 @@ Xt2 tail_ad nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 Xcc ea_out cz sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Rz control current
-* rz_ad sinks four adaptive units from the diode; the copy hands five times that to na
+* rz_ad sinks four adaptive units from the diode; the copy hands half of that to na
 Xq rz_ad rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

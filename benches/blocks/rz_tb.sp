@@ -23,20 +23,20 @@ xtail_ad tail_ad mirror 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29
 .control
 set num_threads=1
 
-* Rz is the two series triode devices at vds near 0, since no dc flows through Cc
+* Rz is the eight series triode devices at vds near 0, since no dc flows through Cc
 
 * nominal, no load and 30 mA
 alterparam mismatch_factor=0
 alterparam iadapt=0.33n
 reset
 op
-let rz_noload_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds])/1e6
+let rz_noload_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz3.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz4.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz5.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz6.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz7.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz8.msky130_fd_pr__nfet_01v8[gds])/1e6
 let ic_noload_na = @m.xea.xrd.msky130_fd_pr__nfet_01v8[id]*1e9
 print rz_noload_mohm ic_noload_na
 alterparam iadapt=7.5u
 reset
 op
-let rz_30ma_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds])/1e6
+let rz_30ma_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz3.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz4.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz5.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz6.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz7.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz8.msky130_fd_pr__nfet_01v8[gds])/1e6
 let ic_30ma_ua = @m.xea.xrd.msky130_fd_pr__nfet_01v8[id]*1e6
 print rz_30ma_mohm ic_30ma_ua
 
@@ -50,7 +50,7 @@ foreach load 0.33n 7.5u
   repeat 30
     reset
     op
-    let sample = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds])
+    let sample = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz3.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz4.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz5.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz6.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz7.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz8.msky130_fd_pr__nfet_01v8[gds])
     set samples = ( $samples $&sample )
   end
   let rz = vector(30)

@@ -4,6 +4,8 @@ KIT ?= sky130
 CORNER ?= tt
 BENCH ?= function
 CONFIG := signoff/parq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNERS := tt ss_cold ff_hot
 KITS := sky130
 PYTHON ?= python3
@@ -15,7 +17,7 @@ BENCHES := function iq dropout load_step loop holder_loop accuracy psrr sense \
 	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late \
 	vin_absent collapse
 
-.PHONY: all rtl bench signoff crossings test unit check-args pass-netlist $(BENCHES) clean
+.PHONY: all rtl layout layout-png bench signoff crossings test unit check-args pass-netlist $(BENCHES) clean
 
 all: rtl
 	$(MAKE) bench BENCH=function CORNER=$(CORNER) KIT=$(KIT)
@@ -30,8 +32,20 @@ $(TMC_VVP): $(TMC_SOURCES)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s parq_tmc_cosim -o $@ $(TMC_SOURCES)
 
+# the core's GDS, drawn by its script
+LAYOUT_SCRIPTS := $(filter-out layout/plot_core.py,$(wildcard layout/*.py))
+
+layout: build/gds/parq_core.gds
+
+build/gds/parq_core.gds: $(LAYOUT_SCRIPTS)
+	$(PYTHON_EXE) layout/parq_core.py
+
+# the picture of the core in doc/
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
 # one bench at one corner, while designing
-bench: check-args rtl
+bench: check-args rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 $(BENCHES):
@@ -47,11 +61,11 @@ block-%: rtl
 pass-netlist:
 	$(PYTHON) spice/gen_pass.py
 
-signoff: check-args rtl
-	signoff run $(CONFIG)
+signoff: check-args rtl layout
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the corner crossings, run once by hand and kept out of CI
-crossings: rtl
+crossings: rtl layout
 	signoff run crossings/parq_crossings.toml
 
 unit: rtl

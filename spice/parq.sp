@@ -35,24 +35,24 @@ Xtsw vbias vss tsense tpin sense_on sense_onb parq_tsw
 * a long native at Vgs 0 sinks about a nanoamp, enough to hold an undriven rst_n low
 Xrst rst_n vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rails of the pass array, fed from both ends
-* estimated until the core is drawn: 0.25 ohm each, 15 mV at 30 mA
-Rvin vin vin_c 0.25
-Rvout vout_c vout 0.25
+* rails of the pass array and the core's side buses
+* The extraction is capacitance only, so these are the figures that layout/parq_core.py
+* prints from the drawn rails, vias and diffusion contacts.
+Rvin vin vin_c 0.1950
+Rvout vout_c vout 0.1824
 
 * isolated p-well of the pass array
 * Junction capacitances of the p-well (vout) to the deep n-well (vbias) and of the deep
-* n-well to substrate, 80 x 60 um, as the kit's diodes give them at 2.5 V reverse bias.
+* n-well to substrate, as the kit's diodes give them at 2.5 V reverse bias, scaled from
+* 80 x 60 um to the drawn 20.7 x 46.4 um p-well and 23.0 x 48.7 um deep n-well.
 * The kit's diodes carry a series resistance of 900e-12 ohm over the area in um2, about
 * 2e-13 ohm here, which swamps the junction in the solver and injects about 1.5 C V/h
 * into vout at each time step h (vout climbed 2 mV/ms at 1 us steps). Their leakage is
 * 13 pA at 70 C, so the capacitors lose nothing that matters.
-Cpw vout_c vbias 1.1p
-Cdnw vbias vss 0.33p
+Cpw vout_c vbias 0.22p
+Cdnw vbias vss 0.077p
 
-* estimated wire loads
-Cw_ea ea_out vss 20f
-Cw_gate gate vss 60f
+* estimated wire loads outside the drawn core
 Cw_fb fb_div vss 15f
 Cw_tail tail_ad vss 10f
 Cw_copy copy_d vss 30f

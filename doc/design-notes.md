@@ -176,3 +176,60 @@ resistance of 900e-12 ohm over its area in um2, 2e-13 ohm for the 4800 um2 well.
 conductance swamps every other term at its internal node in double precision and injects
 about 1.5 C V/h into vout at each step h (2 mV/ms at 1 us steps on 1 uF, pwell block
 bench and a small test). The capacitors stay, at the kit's 1.1 pF and 0.33 pF for 2.5 V.
+
+## Layout
+
+The core is drawn by layout/parq_core.py from one file a block (layout/parq_ea.py,
+layout/parq_drv.py, layout/parq_pass.py) on the primitives of layout/devices.py. Checks are
+`signoff run signoff/core.toml` and, while drawing, the same command with `--only drc,lvs`.
+
+**Source and drain strips short of li.** The first strips had li exactly over their
+contacts, and KLayout flagged li.5 (0.08 um of li beyond a contact in one direction) at
+every strip end. The li now runs 0.02 um past the diffusion at both ends.
+
+**Gate contact too close to p+ diffusion.** Magic refused the PMOS gate contacts (licon.9
+with psdm.5a, 0.235 um). The poly bar moved 0.05 um further from the diffusion on every
+kind, and a bar is at least 0.5 um long so that its met1 meets the minimum area.
+
+**Taps out of reach in the amplifier.** A 20 um tall Rz diode left the 1/2 clamp's
+diffusion more than 15 um from a substrate tap (LU.2), and tap strips 0.4 um tall left
+0.115 um of tap around their contacts where Magic wants 0.12 (licon.7). Every row now has
+a tap strip above and below, 0.42 um tall.
+
+**Implants between close devices.** The driver's devices drawn 0.3 to 0.6 um apart broke
+nsdm.1, psdm.1 and hvntm.2 with their own implant rectangles, and the pass rows' LVTN sat
+0.29 um apart. One implant rectangle now covers each such row. The n-tap ring of an
+isolated p-well keeps 0.76 um from the p tap inside (Magic diff/tap.20), more than the
+well enclosure alone would give.
+
+**Deep n-well spacing.** Magic keeps an n-well 4.5 um from a deep n-well on another net,
+so the pass array keeps that halo inside its own cell, and the driver's n-wells can abut
+the array's outline.
+
+**Diffusion contacts in the rails.** The device models carry no contact resistance, and
+the 185 ohm of each diffusion contact (the kit's Magic tech file) is most of the series
+resistance of the array: 0.185 ohm of vin and 0.172 ohm of vout, against 0.02 ohm for the
+met2 and met3 teeth alone. layout/parq_pass.py counts the contacts, and the side buses add
+about 0.01 ohm, so Rvin and Rvout in spice/parq.sp are 0.1950 and 0.1824 ohm.
+
+**Undershoot larger on the extracted core.** At tt with 1 uF the undershoot rose from
+47.3 mV (schematic, `signoff sim signoff/parq.toml load_step --corner tt --schematic`) to
+69.4 mV (the same bench on the extracted core). Swapping one extracted block at a time into
+the schematic put 20 mV of it in the amplifier and 2 mV in the driver, and within the
+amplifier it is the wiring capacitance. The largest part is the 158 fF from Cc's bottom
+plate (cz) to the substrate: at light load Rz is tens of megaohms, so a fast rise of ea_out
+drags cz with it and the amplifier charges that plate through Cc. Without it the figure was
+56 mV. The rest is ea_out's and ovd's own wiring (27 and 25 fF to vss). Either plate of the
+MIM would load ea_out the same way, so the layout keeps it, and the row holds with 80 mV of
+room.
+
+**Four times slower with every finger.** Magic's netlist holds each of the 400 pass fingers,
+the 64 shorted dummies and the driver's fingers as separate devices, and a load-step run at
+tt took 126 s against 30 s for the schematic. A netlist with the parallel fingers merged
+into kit instances with mult and m, as the schematic's pass group is written, gave the same
+load-step figures in 30 s. At ss_cold and 30 mA, though, its operating points in the loop,
+holder_loop and dropout benches landed on the divider's false branch (fb at -1.2e8 V, vout
+1.44 V) in all three tries, and a third try through source stepping ended in a NaN that
+voided the run. Magic's own netlist found the regulated point in every one of those cases
+(`signoff sim` of holder_loop and loop at ss_cold, 30 mA, on both netlists), so signoff
+simulates Magic's netlist and the runs take about four times as long as on the schematic.

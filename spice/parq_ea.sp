@@ -40,8 +40,8 @@ Xt1 tail_ad nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 Xt2 tail_ad nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc, top plate on ea_out
-* 20 pF, 100 x 100 um. The bottom plate's substrate capacitance sits on cz, across
-* the small Rz, so ea_out sees only the top plate.
+* 20 pF, 100 x 100 um. The bottom plate's 158 fF to the substrate sits on cz, and at
+* light load, where Rz is large, ea_out drags it through Cc.
 Xcc ea_out cz sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Rz control current
@@ -59,11 +59,10 @@ Xf5 na pb f4 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 
 * load-tracking Rz, cz to vss
 * In weak inversion Rz = Ut/(0.09 Ic), 150 MOhm at the fixed 2 nA, and the diode
-* leaves weak inversion only near 30 mA. Eight devices in series, each 10/7: a triode
-* device in weak inversion stays linear only up to a few thermal voltages, so a rise
-* of ea_out that pushes cz up through Cc saturated a single device for milliseconds,
-* and the loop rang at 3 mA, ss_cold. In series each carries an eighth of the swing,
-* linear to about 0.6 V, and the chain saturates at eight times the current.
+* leaves weak inversion only near 30 mA. Eight 10/7 devices in series hold one sigma
+* of Rz near 15% at no load. On one gate they act as a single 10/56 device, linear over
+* a few Ut only and passing at most about Ut/Rz, so a fast rise of ea_out leaves Cc
+* floating until the clamp conducts. After a step from no load the loop then cycles.
 Xrd na na vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xrz2 r1 na r2 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58

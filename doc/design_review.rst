@@ -179,13 +179,16 @@ runs at the corner named or in the whole run whose figures the README gives.
      - The Rz cell (a 20/10 diode and eight 10/7 devices in series) and its control
        mirror were sized from their spread; the Rz block bench (30 samples, tt) gives
        158 MOhm with one sigma of 15% at no load and 0.52 MOhm with 5.9% at 30 mA, the
-       no-load spread set by the pb line.
+       no-load spread set by the pb line. On the extracted core the row reads 44.5
+       degrees at tt, 30 mA, 0.5 uF in one sample (open).
      - Rz block bench (benches/blocks); row phase_margin_mismatch, now also at no load
    * - V5
      - Operating points land on false branches.
      - serious
      - Every operating-point bench prints its output, tries once more through gmin
-       stepping when it is off, and a row fails outside 1.2 V plus or minus 2.5%.
+       stepping when it is off, and a row fails outside 1.2 V plus or minus 2.5%. A
+       netlist of the extracted core with merged fingers still landed on the divider's
+       false branch at ss_cold and 30 mA, so the benches simulate Magic's own netlist.
      - rows loop_operating_point, loop_operating_point_mismatch, holder_operating_point,
        psrr_operating_point, dropout_operating_point
    * - V6
@@ -222,7 +225,9 @@ runs at the corner named or in the whole run whose figures the README gives.
    * - V11
      - A 1 us Vin collapse puts 2.5 V from gate to drain on the pass device.
      - moderate
-     - A second gate clamp referenced to vin, and hold ties the gate to vout.
+     - A second gate clamp referenced to vin, and hold ties the gate to vout. The drawn
+       rails take the 0.8 A reverse peak for 6 us at about 2 MA/cm2 in met2 and met3
+       teeth (layout/parq_pass.py); the side buses of the core are 4 um of met3 and met4.
      - collapse bench; row collapse_gate_vin (0 and 30 mA, normal and pass-on)
    * - V12
      - The copy and sense fingers see 2.03 V at ss, 0 C, Vbias 4.2 V, Vin first.

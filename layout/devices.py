@@ -21,6 +21,13 @@ KINDS = {
     "pfet_g5v0d10v5": dict(select="psdm", thick=True, lvtn=False, hvntm=False),
 }
 
+# cut, the metals below and above, cut size, spacing and the metals' enclosure
+VIAS = {
+    "via1": ("met1", "met2", 0.15, 0.17, 0.085),
+    "via2": ("met2", "met3", 0.2, 0.2, 0.085),
+    "via3": ("met3", "met4", 0.2, 0.2, 0.09),
+}
+
 CONTACT = 0.17
 SD = 0.29           # source or drain strip: contact plus 0.06 to the gate and to the diffusion edge
 GRID = 0.005
@@ -69,23 +76,22 @@ class Sheet:
                 y = bottom + row * (size + space)
                 self.rect(layer, x, y, x + size, y + size)
 
-    def via1(self, x0, y0, x1, y1):
-        """met1 to met2 over a box at least 0.32 on each side."""
-        self.rect("met1", x0, y0, x1, y1)
-        self.rect("met2", x0, y0, x1, y1)
-        self.contacts(x0, y0, x1, y1, "via1", 0.15, 0.17, 0.085)
+    def via(self, cut, x0, y0, x1, y1):
+        """A cut array joining two metals over a box: at least 0.32 on each side for
+        via1, 0.38 for via2 and 0.4 for via3."""
+        lower, upper, size, space, margin = VIAS[cut]
+        self.rect(lower, x0, y0, x1, y1)
+        self.rect(upper, x0, y0, x1, y1)
+        self.contacts(x0, y0, x1, y1, cut, size, space, margin)
 
-    def via2(self, x0, y0, x1, y1):
-        """met2 to met3 over a box at least 0.38 on each side."""
-        self.rect("met2", x0, y0, x1, y1)
-        self.rect("met3", x0, y0, x1, y1)
-        self.contacts(x0, y0, x1, y1, "via2", 0.2, 0.2, 0.085)
+    def via1(self, *box):
+        self.via("via1", *box)
 
-    def via3(self, x0, y0, x1, y1):
-        """met3 to met4 over a box at least 0.4 on each side."""
-        self.rect("met3", x0, y0, x1, y1)
-        self.rect("met4", x0, y0, x1, y1)
-        self.contacts(x0, y0, x1, y1, "via3", 0.2, 0.2, 0.09)
+    def via2(self, *box):
+        self.via("via2", *box)
+
+    def via3(self, *box):
+        self.via("via3", *box)
 
     def li_met1(self, x0, y0, x1, y1):
         """li and met1 strips joined by mcon, the box at least 0.29 across."""

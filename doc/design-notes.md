@@ -177,6 +177,36 @@ conductance swamps every other term at its internal node in double precision and
 about 1.5 C V/h into vout at each step h (2 mV/ms at 1 us steps on 1 uF, pwell block
 bench and a small test). The capacitors stay, at the kit's 1.1 pF and 0.33 pF for 2.5 V.
 
+**Limit cycle after a step from no load.** sense_error read 1670% at tt and copy_drain
+38 mV at ss_cold, and neither was a sensing fault. After the 0 to 1 mA step the main loop
+falls into a cycle of about 18 us: ea_out swings 1.83 to 2.33 V, the pass current 25 uA to
+17 mA and vout 1.190 to 1.205 V, until the 10 mA step ends it, and each sense point reads
+the test-pin current at an arbitrary phase (a probe copy of the sense bench, tt). Through
+each pulse the Rz chain carries about 6 nA while cz follows ea_out from 0 to 0.48 V, so Cc
+floats until the clamp conducts. Eight weak-inversion devices on one gate act as one long
+device, linear over a few Ut and passing at most about Ut/Rz, so the chain does not give
+the 0.6 V of linear range its comment claimed. Small-signal loops are stable at the same
+points (loop bench, 72 degrees or more at 1 and 3 mA with Vin 1.5 V), and tpin and Vin play
+no part. Four fixes were tried on copies of the schematic, each with
+`signoff sim CONFIG BENCH --corner C --schematic` (sense at ten mismatch samples):
+
+| Attempt | sense_error tt / ss_cold | phase_margin tt / ss_cold / ff_hot, worst with mismatch |
+|---|---|---|
+| as drawn | 1463 / 1642 % | 50.0 / 52.1 / 49.3 deg |
+| 3.25 pF from cz to na | 10.5 / 11.1 % | 42.0 / 40.3 / 43.1 deg |
+| lvt 8/4 clamp on cz | 14.5 / 412 % | 48.4 / 51.9 / 48.2 deg |
+| 1.6 pF from cz to na and an lvt 4/2 clamp | 10.0 / 9.8 % | 44.9 / 43.9 / 43.7 deg |
+| 1.06 pF (and 0.8 pF) from cz to na and the lvt clamp | 10.2 / 42.4 % (66.6 %) | not run |
+
+The capacitor lifts the chain's gate with cz, but the diode on na, eleven times stronger
+than the chain, takes most of that charge, so the capacitor works as an RC through the
+diode's 1/gm. That compensates the loop while the chain is saturated, and it also puts a
+pole on cz in the small-signal loop, which costs 5 to 6 degrees at 30 mA with 0.5 uF. A
+clamp weak enough for its leakage at ff_hot only shrinks the swing at ss_cold. Between
+1.06 and 1.6 pF no size cleared both rows, so the cell is kept as drawn and the two rows
+stay open. A cure needs an Rz whose large-signal current grows with the swing while its
+small-signal value stays put, which is a change to the amplifier's plan.
+
 ## Layout
 
 The core is drawn by layout/parq_core.py from one file a block (layout/parq_ea.py,

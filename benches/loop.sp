@@ -11,6 +11,11 @@ Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb_div fb_e
 .ends loop_dut
 
 .nodeset v(fb_div)=0.6
+
+* The soft start rests at vbias in regulation. Without that guess one 30 mA sample at
+* ss_cold settled with ss at 2.2 V and the output at 1.41 V, through all three tries.
+.nodeset v(xdut.xbody.ss)={vdd}
+
 .param iload=1m
 
 Iload vout 0 dc {iload}
@@ -22,20 +27,36 @@ Cbreak fb_ea fb_ac 1e6
 Vac fb_ac 0 dc 0 ac 1
 
 .control
-op
-let vout_op_v = v(vout)
-
-* A first operating point can land on a false branch, with the res_xhigh_po divider
-* at kilovolts. A second try goes straight to gmin stepping, which found the
-* regulated point in every such case seen; the row on vout_op_error_pct judges it.
-if abs(vout_op_v/1.2-1) > 0.025
-  option noopiter
-  op
-  let vout_op_v = v(vout)
+* ac finds an operating point of its own, and keepopinfo keeps it, so the point
+* that the rows judge is the one the sweep used. That point can land on a false
+* branch with the res_xhigh_po divider at kilovolts, so a second try goes straight
+* to gmin stepping and a third to source stepping.
+option keepopinfo
+set try = 1
+repeat 3
+  if $try = 2
+    option noopiter
+  end
+  if $try = 3
+    option gminsteps=0
+  end
+  ac dec 20 1e-6 100meg
+  setplot previous
+  let vout_point = v(vout)
+  let fb_point = v(fb_div)
+  let off_branch = abs(vout_point/1.2-1) gt 0.025 or abs(fb_point/0.6-1) gt 0.025
+  set vout_op = "$&vout_point"
+  set off = "$&off_branch"
+  setplot next
+  if $off = 0
+    break
+  end
+  let try = $try + 1
+  set try = "$&try"
 end
+let vout_op_v = $vout_op
 let vout_op_error_pct = abs(vout_op_v/1.2-1)*100
 print vout_op_v vout_op_error_pct
-ac dec 20 1e-6 100meg
 let loop_gain = -v(fb_div)/v(fb_ea)
 wrdata loop_gain.txt loop_gain
 .endc

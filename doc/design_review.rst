@@ -311,3 +311,65 @@ moved Rz back to ea_out, to a second one (G1 to G4).
      - moderate
      - Withdrawn with the addendum; no control current reaches ea_out in the built design.
      - the specification's vout_low and vout_high rows
+
+Review of the class-AB zero resistor plan
+-----------------------------------------
+
+The plan for a class-AB zero resistor, which replaces the eight-device Rz chain after the
+limit cycle described in the design notes, went to a reviewer who had only the
+specification, the architecture and that plan. It built the cell alone from the plan's
+netlist, with an ideal control current, and reported five faults (H1 to H5). It did not
+run the whole loop. It found the listed risks of Xq3's headroom (0.35 V left at ss_cold,
+30 mA), leakage at 70 C (1.3 pA of junction imbalance against 115 pA in the followers),
+a long hold and the device ratings (4.96 V at most) harmless.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - After a release from 30 mA, with ea_out falling 0.85 V in 2 us, cz sits 150 to
+       190 mV below its rest point 60 us later, where the local Rz is 5.2 MOhm instead
+       of 155 MOhm at tt, and it takes about 2 ms to return.
+     - moderate
+     - Not fixed. A probe step 50 us after a release is what the probe_ringing row
+       measures, and that row is open for its own reason (the slow return of the output).
+     - row probe_ringing (open, listed in signoff/pending)
+   * - H2
+     - A 0.85 V rise of ea_out in 2 us still moves cz by 0.70 to 0.79 V, not the 0.2 V
+       that the plan claimed, and the plan dropped the clamp without showing on the whole
+       loop that the cycle is gone.
+     - moderate
+     - The claim was wrong and is corrected in the netlist's comment. The cell stays
+       because the whole loop no longer cycles after the 0 to 1 mA step.
+     - rows sense_error and copy_drain at every corner
+   * - H3
+     - With Vin first and a 100 us Vbias ramp at ss_cold, na settles about 0.4 ms after
+       the ramp begins, and the cell pushes 48 nA (74 nA at ff_hot) into ea_out through
+       Cc while the soft start may already run.
+     - moderate
+     - Not changed. The start-up rows run both orders at every corner on the whole part.
+     - rows startup_vin_first_overshoot and startup_bias_first_overshoot
+   * - H4
+     - A hold that pulls ea_out from 2.6 V to vss in 100 ns drives cz to -0.86 V, and
+       the follower's source junction carries 0.47 mA for a few ns.
+     - minor
+     - Not changed. In the built design no switch pulls ea_out to vss. The hold resets
+       ss, and a 1/1 PMOS then clamps ea_out to about a threshold above it. That case was
+       not rerun on the built design, and substrate injection is not simulated.
+     - collapse bench (row collapse_gate_vin)
+   * - H5
+     - A Vbias step from 3.3 to 4.2 V in 1 us moves cz's rest point by 0.13 to 0.17 V/V
+       through the PMOS followers' bodies on vbias, and about 0.5 uA flows into ea_out
+       for 50 us at the 30 mA bias.
+     - serious in the end
+     - Fixed. The whole run then showed it as a miss: the output at no load sat 14 mV high
+       after the accuracy bench's Vbias step, and vout_high read 1.2368 V at ss_cold. Each
+       PMOS of the cell now has its n-well on its source.
+     - the specification's vout_high row (the accuracy bench steps Vbias from 3.3 to
+       4.2 V and back)

@@ -10,7 +10,8 @@ from devices import Sheet, snap  # noqa: E402
 
 PORTS = ["vbias", "vss", "vref", "fb", "ea_out", "nb", "pb", "tail_ad", "rz_ad"]
 
-# device rows, bottom to top: (name, kind, w, l, fingers, source/drain nets from the left, gate)
+# device rows, bottom to top: (name, kind, w, l, fingers, source/drain nets from the left, gate),
+# and for a PMOS row with its n-well off vbias, the well's net
 ROWS = [
     ("thick_n", [
         ("X1a", "nfet_05v0_nvt", 10, 4, 1, ["d1", "tail_ad"], "vref"),
@@ -22,19 +23,24 @@ ROWS = [
         ("Xboost_off", "nfet_g5v0d10v5", 1, 4, 1, ["boost", "vss"], "nb"),
         ("Xboost_switch", "nfet_g5v0d10v5", 2, 0.5, 1, ["tail_ad", "boost_source"], "boost"),
         ("Xboost_source", "nfet_g5v0d10v5", 10, 4, 1, ["boost_source", "vss"], "nb"),
+        ("Xrz_n", "nfet_g5v0d10v5", 2, 8, 1, ["vbias", "cz"], "na"),
     ]),
-    ("thin_n", [
-        ("Xrz", "nfet_01v8", 10, 7, 8, ["cz", None, None, None, None, None, None, None, "vss"], "na"),
-        ("Xrd", "nfet_01v8", 20, 10, 1, ["na", "vss"], "na"),
-        ("Xclamp", "nfet_01v8", 1, 2, 1, ["cz", "vss"], "cz"),
+    ("thick_n", [
+        ("Xrep_n", "nfet_g5v0d10v5", 4, 8, 12, ["m", "na"] * 6 + ["m"], "na"),
     ]),
     ("thick_p", [
         ("Xp", "pfet_g5v0d10v5", 1, 10, 2, ["ea_out", "vbias", "d1"], "d1"),
         ("Xpx", "pfet_g5v0d10v5", 1, 10, 1, ["ovd", "vbias"], "d1"),
         ("Xboost_on", "pfet_g5v0d10v5", 1, 1, 1, ["boost", "vbias"], "ovd"),
         ("Xq", "pfet_g5v0d10v5", 8, 4, 1, ["rz_ad", "vbias"], "rz_ad"),
-        ("Xq3", "pfet_g5v0d10v5", 4, 4, 1, ["na", "vbias"], "rz_ad"),
+        ("Xq3", "pfet_g5v0d10v5", 8, 4, 1, ["na", "vbias"], "rz_ad"),
     ]),
+    ("thick_p", [
+        ("Xrep_p", "pfet_g5v0d10v5", 4, 8, 12, ["m", "vss"] * 6 + ["m"], "vss"),
+    ], "m"),
+    ("thick_p", [
+        ("Xrz_p", "pfet_g5v0d10v5", 2, 8, 1, ["cz", "vss"], "vss"),
+    ], "cz"),
     ("thick_p", [
         ("Xf", "pfet_g5v0d10v5", 1, 20, 5, ["vbias", None, None, None, None, "na"], "pb"),
     ]),
@@ -129,14 +135,14 @@ def device_width(l, fingers):
 def draw(layout):
     sheet = Sheet(layout, "parq_ea")
     trunks = ["vss", "vbias", "tail_ad", "ea_out", "d1", "ovd", "fb", "vref", "nb", "pb",
-              "rz_ad", "na", "boost", "cz"]
+              "rz_ad", "na", "boost", "cz", "m"]
     router = Router(sheet, trunks)
 
     y = 2.0
     nwell = []
     thick = []
     covd_drawn = False
-    for kind, devices in ROWS:
+    for kind, devices, *well in ROWS:
         nets = []
         for device in devices:
             for net in device[5] + [device[6]]:
@@ -170,7 +176,7 @@ def draw(layout):
             nwell.append((LEFT - 1.0, bottom - 1.6, row_right + 0.5, row_top + 1.5))
 
         # taps above and below the row
-        tap_kind, tap_net = ("n", "vbias") if kind == "thick_p" else ("p", "vss")
+        tap_kind, tap_net = ("n", well[0] if well else "vbias") if kind == "thick_p" else ("p", "vss")
         trunk_x = router.trunks[tap_net]
         for tap_y in (row_top + 0.4, bottom - 1.02):
             sheet.tap(LEFT, tap_y, row_right, tap_y + 0.42, tap_kind)

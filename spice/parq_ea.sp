@@ -45,9 +45,9 @@ Xt2 tail_ad nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2
 Xcc ea_out cz sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * Rz control current
-* rz_ad sinks four adaptive units from the diode; the copy hands half of that to na
+* rz_ad sinks four adaptive units from the diode, and the copy hands all of it to na
 Xq rz_ad rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xq3 na rz_ad vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed 2 nA sets Rz at no load
 * five 1/20 PMOS in series off the bias line
@@ -57,24 +57,18 @@ Xf3 f3 pb f2 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 Xf4 f4 pb f3 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xf5 na pb f4 vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* load-tracking Rz, cz to vss
-* In weak inversion Rz = Ut/(0.09 Ic), 150 MOhm at the fixed 2 nA, and the diode
-* leaves weak inversion only near 30 mA. Eight 10/7 devices in series hold one sigma
-* of Rz near 15% at no load. On one gate they act as a single 10/56 device, linear over
-* a few Ut only and passing at most about Ut/Rz, so a fast rise of ea_out leaves Cc
-* floating until the clamp conducts. After a step from no load the loop then cycles.
-Xrd na na vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xrz1 cz na r1 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz2 r1 na r2 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz3 r2 na r3 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz4 r3 na r4 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz5 r4 na r5 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz6 r5 na r6 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz7 r6 na r7 vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrz8 r7 na vss vss sky130_fd_pr__nfet_01v8 w=10 l=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* clamp on cz
-* keeps cz within the 1.8 V devices' rating on a large rise; it leaks about 20 pA at
-* 0 V and 70 C, over 1 GOhm across Rz
-Xclamp cz cz vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* class-AB zero resistor
+* Rz is the output resistance of two source followers on cz, 1/(gm_n + gm_p). Their
+* translinear loop with the replica runs them at about 1/20 of the control current,
+* 200 MOhm at no load and 0.36 MOhm at 30 mA. A fast step of ea_out turns one follower
+* on exponentially, so Cc recharges within microseconds, although cz still moves 0.5 to
+* 0.8 V from its rest point (0.74 to 1.1 V) on a 0.85 V step. The chain of triode devices
+* this replaced passed at most Ut/Rz, Cc floated after a load step, and the loop cycled.
+* Each PMOS has its n-well on its source. With the wells on vbias, a Vbias step moved
+* cz by about 0.15 V/V through the body effect, Cc carried that to ea_out, and the
+* output at no load sat 14 mV high for milliseconds after it.
+Xrep_n na na m vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=12 m=12
+Xrep_p vss vss m m sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=12 m=12
+Xrz_n vbias na cz vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrz_p vss vss cz cz sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends parq_ea

@@ -13,6 +13,9 @@ xbias vbias 0 nb pb parq_bias
 xea vbias 0 vref vref ea_out nb pb tail_ad rz_ad parq_ea
 vout ea_out 0 2
 
+* Rz is the impedance into cz at 1 mHz, where Cc's 8 TOhm is out of the way
+iprobe 0 xea.cz dc 0 ac 1
+
 * adaptive branch into the 20-unit diode, as in parq_adapt; 7.5 uA is its
 * current at 30 mA (tt), 0.33 nA at no load
 iadapt vbias mirror dc {iadapt}
@@ -23,25 +26,24 @@ xtail_ad tail_ad mirror 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29
 .control
 set num_threads=1
 
-* Rz is the eight series triode devices at vds near 0, since no dc flows through Cc
-
 * nominal, no load and 30 mA
 alterparam mismatch_factor=0
-alterparam iadapt=0.33n
-reset
-op
-let rz_noload_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz3.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz4.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz5.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz6.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz7.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz8.msky130_fd_pr__nfet_01v8[gds])/1e6
-let ic_noload_na = @m.xea.xrd.msky130_fd_pr__nfet_01v8[id]*1e9
-print rz_noload_mohm ic_noload_na
-alterparam iadapt=7.5u
-reset
-op
-let rz_30ma_mohm = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz3.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz4.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz5.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz6.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz7.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz8.msky130_fd_pr__nfet_01v8[gds])/1e6
-let ic_30ma_ua = @m.xea.xrd.msky130_fd_pr__nfet_01v8[id]*1e6
-print rz_30ma_mohm ic_30ma_ua
+foreach load 0.33n 7.5u
+  alterparam iadapt=$load
+  reset
+  ac lin 1 1m 1m
+  let rz_mohm = abs(v(xea.cz))/1e6
+  echo "adaptive current $load"
+  print rz_mohm
+  op
+  let cz_v = v(xea.cz)
+  let control_na = @m.xea.xrep_n.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+  let quiescent_na = @m.xea.xrz_n.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+  print cz_v control_na quiescent_na
+end
 
 * mismatch, 30 samples at each end
-* every op opens a new plot, so the samples are kept in shell lists, in ohm
+* every analysis opens a new plot, so the samples are kept in shell lists, in ohm
 alterparam mismatch_factor=1
 setseed 1
 foreach load 0.33n 7.5u
@@ -49,8 +51,8 @@ foreach load 0.33n 7.5u
   set samples = ( )
   repeat 30
     reset
-    op
-    let sample = (1/@m.xea.xrz1.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz2.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz3.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz4.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz5.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz6.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz7.msky130_fd_pr__nfet_01v8[gds] + 1/@m.xea.xrz8.msky130_fd_pr__nfet_01v8[gds])
+    ac lin 1 1m 1m
+    let sample = abs(v(xea.cz))
     set samples = ( $samples $&sample )
   end
   let rz = vector(30)

@@ -42,91 +42,74 @@ sense row at ss_cold_hv only, as the last section explains.
 
 ## Results
 
-All figures are from one run, make crossings, that is signoff run
-crossings/parq_crossings.toml, on 24 December 2026, on the schematic netlists, with the SPICE
-options rshunt=1e12, method=gear and reltol=1e-4. The verdict was SIGNOFF FAIL, with 25 of
-28 rows met. copy_drain, release_recovery and sense_error missed, and the sense row gave no
-value at three of the crossings. Misses and crossings without a value are in bold. A load
+All figures are from one run, signoff run crossings/parq_crossings.toml -v (the command of
+make crossings), on 24 December 2026, with the class-AB zero resistor, on the schematic
+netlists, with the SPICE options rshunt=1e12, method=gear and reltol=1e-4. That run had no
+compiled controller, so the two vlogic_late rows came from `signoff sim
+crossings/parq_crossings.toml vlogic_late --corner C` at each crossing, on the same circuit.
+The run's verdict was SIGNOFF FAIL. release_recovery missed at two crossings, and the sense
+row gave no value at three of them. Misses and crossings without a value are in bold. A load
 of 2 uA sunk is 2 uA pushed into the output.
 
 | Row | Condition | Limit | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | bias_startup | – | at least 20 nA | 39.79 | 67.58 | 53.79 | 49.87 |
-| copy_drain | – | at most 20 mV | **65.43, missed** | 1.781 | 18.69 | 4.098 |
-| holder_phase_margin | no load | at least 45 deg | 70.79 | 88.62 | 69.45 | 104.4 |
-| holder_phase_margin | 30 mA | at least 45 deg | 88.82 | 89.15 | 88.87 | 89.10 |
-| holder_operating_point | no load | at most 2.5 % | 0.3777 | 0.2080 | 0.08908 | 0.5123 |
-| holder_operating_point | 30 mA | at most 2.5 % | 0.02800 | 0.1649 | 0.2179 | 0.0006785 |
-| dropout | Vbias 3.3 V | at most 200 mV | 78.63 | 83.96 | 82.01 | 81.19 |
-| dropout_operating_point | Vbias 3.3 V | at most 2.5 % | 0.1573 | 0.1527 | 0.1991 | 0.1218 |
-| phase_margin | 10 uA, 0.5 uF | at least 45 deg | 78.43 | 71.24 | 65.58 | 80.32 |
-| phase_margin | 1 mA, 0.5 uF | at least 45 deg | 78.59 | 82.36 | 77.93 | 82.76 |
-| phase_margin | 30 mA, 0.5 uF | at least 45 deg | 51.12 | 54.43 | 56.05 | 51.38 |
-| phase_margin | 10 uA, 4.7 uF | at least 45 deg | 64.77 | 64.30 | 68.90 | 59.02 |
-| phase_margin | 1 mA, 4.7 uF | at least 45 deg | 63.95 | 58.92 | 62.26 | 60.51 |
-| phase_margin | 30 mA, 4.7 uF | at least 45 deg | 74.19 | 81.71 | 83.56 | 75.24 |
-| loop_operating_point | 10 uA, 0.5 uF | at most 2.5 % | 0.3107 | 0.1672 | 0.04049 | 0.4533 |
-| loop_operating_point | 1 mA, 0.5 uF | at most 2.5 % | 0.1010 | 0.01514 | 0.04993 | 0.1689 |
-| loop_operating_point | 30 mA, 0.5 uF | at most 2.5 % | 0.02777 | 0.1647 | 0.2177 | 0.0009080 |
-| loop_operating_point | 10 uA, 4.7 uF | at most 2.5 % | 0.3107 | 0.1672 | 0.04049 | 0.4533 |
-| loop_operating_point | 1 mA, 4.7 uF | at most 2.5 % | 0.1010 | 0.01514 | 0.04993 | 0.1689 |
-| loop_operating_point | 30 mA, 4.7 uF | at most 2.5 % | 0.02777 | 0.1647 | 0.2177 | 0.0009080 |
-| phase_margin_sink | 2 uA sunk, 0.5 uF | at least 45 deg | 66.75 | 69.75 | 67.90 | 70.16 |
-| phase_margin_sink | 2 uA sunk, 4.7 uF | at least 45 deg | 69.53 | 62.42 | 63.73 | 66.22 |
-| undershoot | – | at most 150 mV | 49.09 | 51.01 | 45.89 | 54.64 |
-| release_recovery | – | at most 5 mV | **5.896, missed** | **7.042, missed** | **10.19, missed** | **6.020, missed** |
-| iq | – | at most 2 uA | 0.4745 | 1.415 | 0.6374 | 1.436 |
-| pass_on_vgs | – | at most 1.95 V | 1.548 | 1.311 | 1.306 | 1.290 |
-| vlogic_late_mode | – | at most 0.5 V | 0.2698 | 0.1080 | 0.2584 | 0.1144 |
-| vlogic_late_vout | – | at most 2.5 % | 0.08587 | 0.01497 | 0.05012 | 0.1687 |
-| sense_error | sample 1 | at most 20 % | **98.69, missed** | **no value** | **no value** | **no value** |
-| sense_error | sample 2 | at most 20 % | **97.72, missed** | **no value** | **no value** | **no value** |
-| sense_error | sample 3 | at most 20 % | **93.08, missed** | **no value** | **no value** | **no value** |
-| sense_error | sample 4 | at most 20 % | **98.89, missed** | **no value** | **no value** | **no value** |
-| vin_absent_current | – | at most 2 uA | 0.4330 | 0.7519 | 0.5745 | 0.5887 |
-| collapse_gate_vin | no load, regulating | at most 1.95 V | 1.443 | 1.260 | 1.396 | 1.278 |
-| collapse_gate_vin | no load, pass-on | at most 1.95 V | 1.657 | 1.421 | 1.692 | 1.411 |
-| collapse_gate_vin | 30 mA, regulating | at most 1.95 V | 1.744 | 1.481 | 1.703 | 1.522 |
-| collapse_gate_vin | 30 mA, pass-on | at most 1.95 V | 1.655 | 1.419 | 1.673 | 1.410 |
-| startup_bias_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.021 | 1.002 | 1.050 | 0.9772 |
-| startup_bias_first_vout | no load, 4.7 uF | at most 2.5 % | 0.6392 | 0.4613 | 0.3069 | 1.502 |
-| startup_bias_first_overshoot | no load, 4.7 uF | at most 30 mV | 7.671 | 16.16 | 3.683 | 18.65 |
-| startup_bias_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7504 | 0.3893 | 0.5486 | 0.7367 |
-| startup_bias_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.2508 | 0.2681 | 0.2488 | 0.3313 |
-| startup_vin_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.172 | 0.9103 | 0.9336 | 0.9649 |
-| startup_vin_first_vout | no load, 4.7 uF | at most 2.5 % | 0.3652 | 0.8205 | 0.2200 | 0.8423 |
-| startup_vin_first_overshoot | no load, 4.7 uF | at most 30 mV | 4.383 | 12.17 | 2.640 | 10.11 |
-| startup_vin_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7842 | 0.3602 | 0.5434 | 0.7503 |
-| startup_vin_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.4236 | 0.2170 | 0.5250 | 0.1752 |
+| copy_drain | – | at most 20 mV | 2.996 | 1.771 | 0.9727 | 4.083 |
+| holder_phase_margin | no load | at least 45 deg | 70.79 | 88.62 | 69.45 | 104.3 |
+| holder_phase_margin | 30 mA | at least 45 deg | 88.84 | 89.36 | 89.04 | 89.15 |
+| holder_operating_point | no load | at most 2.5 % | 0.3775 | 0.2083 | 0.08917 | 0.5125 |
+| holder_operating_point | 30 mA | at most 2.5 % | 0.0275 | 0.1633 | 0.215 | 0.0008333 |
+| dropout | Vbias 3.3 V | at most 200 mV | 74.83 | 80.21 | 78.19 | 77.47 |
+| dropout_operating_point | Vbias 3.3 V | at most 2.5 % | 0.1562 | 0.1517 | 0.197 | 0.1212 |
+| phase_margin | 10 uA, 0.5 uF | at least 45 deg | 62.44 | 61.94 | 58.25 | 69.45 |
+| phase_margin | 1 mA, 0.5 uF | at least 45 deg | 80.2 | 74.3 | 69.68 | 83.21 |
+| phase_margin | 30 mA, 0.5 uF | at least 45 deg | 72.11 | 77 | 78.66 | 71.97 |
+| phase_margin | 10 uA, 4.7 uF | at least 45 deg | 80.57 | 78.45 | 78.71 | 79.32 |
+| phase_margin | 1 mA, 4.7 uF | at least 45 deg | 71.23 | 69.61 | 71.86 | 68.77 |
+| phase_margin | 30 mA, 4.7 uF | at least 45 deg | 86.55 | 86.42 | 87.46 | 87.15 |
+| loop_operating_point | 10 uA, 0.5 uF | at most 2.5 % | 0.3108 | 0.1675 | 0.04083 | 0.4533 |
+| loop_operating_point | 1 mA, 0.5 uF | at most 2.5 % | 0.1008 | 0.015 | 0.05 | 0.1692 |
+| loop_operating_point | 30 mA, 0.5 uF | at most 2.5 % | 0.0275 | 0.1633 | 0.215 | 0.0008333 |
+| loop_operating_point | 10 uA, 4.7 uF | at most 2.5 % | 0.3108 | 0.1675 | 0.04083 | 0.4533 |
+| loop_operating_point | 1 mA, 4.7 uF | at most 2.5 % | 0.1008 | 0.015 | 0.05 | 0.1692 |
+| loop_operating_point | 30 mA, 4.7 uF | at most 2.5 % | 0.0275 | 0.1633 | 0.215 | 0.0008333 |
+| phase_margin_sink | 2 uA sunk, 0.5 uF | at least 45 deg | 84.26 | 84.3 | 84.96 | 84.69 |
+| phase_margin_sink | 2 uA sunk, 4.7 uF | at least 45 deg | 76.78 | 71.88 | 71.55 | 74.21 |
+| undershoot | – | at most 150 mV | 45.49 | 47.64 | 43 | 50.44 |
+| release_recovery | – | at most 5 mV | **8.392, missed** | 3.164 | **14.54, missed** | 0.8663 |
+| iq | – | at most 2 uA | 0.4745 | 1.415 | 0.6375 | 1.436 |
+| pass_on_vgs | – | at most 1.95 V | 1.548 | 1.311 | 1.306 | 1.29 |
+| vlogic_late_mode | – | at most 0.5 V | 0.2695 | 0.1079 | 0.2585 | 0.1143 |
+| vlogic_late_vout | – | at most 2.5 % | 0.1008 | 0.01498 | 0.05007 | 0.1687 |
+| sense_error | sample 1 | at most 20 % | 3.567 | **no value** | **no value** | **no value** |
+| sense_error | sample 2 | at most 20 % | 14.05 | **no value** | **no value** | **no value** |
+| sense_error | sample 3 | at most 20 % | 14.48 | **no value** | **no value** | **no value** |
+| sense_error | sample 4 | at most 20 % | 3.011 | **no value** | **no value** | **no value** |
+| vin_absent_current | – | at most 2 uA | 0.433 | 0.7519 | 0.5745 | 0.5887 |
+| collapse_gate_vin | no load, regulating | at most 1.95 V | 1.485 | 1.295 | 1.424 | 1.316 |
+| collapse_gate_vin | no load, pass-on | at most 1.95 V | 1.658 | 1.422 | 1.692 | 1.412 |
+| collapse_gate_vin | 30 mA, regulating | at most 1.95 V | 1.733 | 1.471 | 1.697 | 1.513 |
+| collapse_gate_vin | 30 mA, pass-on | at most 1.95 V | 1.657 | 1.42 | 1.673 | 1.411 |
+| startup_bias_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.056 | 1.021 | 1.078 | 1.004 |
+| startup_bias_first_vout | no load, 4.7 uF | at most 2.5 % | 0.6835 | 0.4701 | 0.4911 | 0.8111 |
+| startup_bias_first_overshoot | no load, 4.7 uF | at most 30 mV | 8.209 | 7.694 | 5.92 | 10.29 |
+| startup_bias_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7496 | 0.3894 | 0.5441 | 0.7474 |
+| startup_bias_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.2506 | 0.2681 | 0.2486 | 0.3313 |
+| startup_vin_first_vgs | no load, 4.7 uF | at most 1.95 V | 1.177 | 0.9124 | 0.9407 | 0.9674 |
+| startup_vin_first_vout | no load, 4.7 uF | at most 2.5 % | 0.6837 | 0.4791 | 0.4912 | 0.814 |
+| startup_vin_first_overshoot | no load, 4.7 uF | at most 30 mV | 8.211 | 7.694 | 5.92 | 10.31 |
+| startup_vin_first_copy_vds | no load, 4.7 uF | at most 1.95 V | 0.7496 | 0.3596 | 0.466 | 0.7474 |
+| startup_vin_first_sense_vds | no load, 4.7 uF | at most 1.95 V | 0.3965 | 0.2056 | 0.3923 | 0.1073 |
 
 ## Misses and missing figures
 
-**Copy drain at ss_cold_hv.** copy_drain reads 65.43 mV at ss_cold_hv, against at most 20.
-The ratios bench reads the copy drain against vin at eight points of one transient. At
-ss_cold_hv the first two points, 1 mA at 3.2 ms and 3 mA at 3.4 ms, both at Vin 1.5 V, read
--25.9 mV and 65.4 mV, and the other six stay within 2.3 mV. ss_rc_low meets the limit, but
-at the same two points it reads 18.7 mV and 17.3 mV. The log shows no error, and the bench
-prints only these offsets, so the run does not show why the drain is off at the first points.
+The first run of the crossings, with the eight-device Rz chain, also missed copy_drain (65.4
+mV at ss_cold_hv) and sense_error (93 to 99% at ss_cold_hv). Both came from the limit cycle
+after a step from no load, and the class-AB zero resistor removed it (design notes).
 
-**Output 1 ms after the release.** release_recovery misses at all four crossings. In every
-run the output 1 ms after the release is still below its value before the step.
-
-| Crossing | Before the step | 1 ms after the release | Difference |
-|---|---|---|---|
-| ss_cold_hv | 1.2037 V | 1.1978 V | 5.896 mV |
-| ff_hot_lv | 1.2020 V | 1.1950 V | 7.042 mV |
-| ss_rc_low | 1.2005 V | 1.1903 V | 10.19 mV |
-| ff_rc_high | 1.2054 V | 1.1994 V | 6.020 mV |
-
-The logs show no error, and the bench prints only these measures, so the run does not show
-why the output has not come back.
-
-**Sense error at ss_cold_hv.** All four samples miss, from 93.08 % to 98.89 %. The bench
-reads the test-pin current at 16 points, and in every sample the misses are at the first
-two or three, at 1, 3 and 10 mA with Vin 1.5 V and tpin at Vbias. At the first point, after
-0.65 ms at 1 mA, the pin carries between 0.22 uA and 11.1 uA against the 20 uA of load/50.
-From the fourth point, at 30 mA, on, every reading of every sample is within 7.1 % of load/50.
-The logs show no error, so the run does not show why the first points read so low.
+**Output 1 ms after the release.** release_recovery misses at ss_cold_hv (8.39 mV) and
+ss_rc_low (14.5 mV). It is the row that also misses at the specification's corners, for the
+reason the design notes give.
 
 **Sense error at the other three crossings, no value.** signoff runs a row with samples at
 the typical corner unless the row names its corners, as its manual says under "spec: the

@@ -207,6 +207,67 @@ clamp weak enough for its leakage at ff_hot only shrinks the swing at ss_cold. B
 stay open. A cure needs an Rz whose large-signal current grows with the swing while its
 small-signal value stays put, which is a change to the amplifier's plan.
 
+**Class-AB zero resistor.** Rz is now the output resistance of two source followers on cz,
+an NMOS from vbias and a PMOS to vss, whose gates a replica stack sets from the same control
+current (the plan for a class-AB zero resistor). Small-signal it gives 168 MOhm at no load
+and 0.52 MOhm at 30 mA, the chain's values, with one sigma of 9.4% and 7.2% (Rz block bench).
+A rise or fall of cz turns one follower on exponentially, so Cc no longer floats. On the
+schematic the cycle is gone: sense_error reads 14.5, 15.6 and 13.0% at tt, ss_cold and
+ff_hot, copy_drain 0.97 mV at ss_cold, and the worst margin with mismatch is 52 degrees
+(`signoff sim signoff/parq.toml BENCH --corner C --schematic` for sense, ratios and loop).
+The first cut of the replica was 20 fingers of 2/8, and one row of that is wider than the
+amplifier, so it became 12 fingers of 4/8, which gives the same Rz within 7%.
+
+**Margin lost on the extracted core at 30 mA.** With the new cell the loop bench read 59.3
+degrees at tt, 30 mA, 0.5 uF on the schematic and 43.1 on the extracted core (38.2 with
+mismatch). Dropping the extracted capacitors one node at a time from the bench's netlist
+gave back 8 degrees for those on cz and 2.5 for those on ea_out, and 59.5 with none of them.
+The 152 fF from Cc's bottom plate to the substrate shunts Rz with a pole near 2 MHz, which
+the 0.55 MHz crossover feels. Above the zero the amplifier's gain is gm Rz, so a lower Rz at
+30 mA lowers the crossover and moves that pole up. Xq3, the copy that feeds the control
+current into na, went from 4/4 to 8/4, which doubles the adaptive share and read 59.5
+degrees on the same netlist (4/4 gave 43.1, 6/4 52.2, 12/4 69.6). Rz at 30 mA is now 0.34
+MOhm, one sigma 6.4%, and the no-load Rz, set by the fixed 2 nA, does not change.
+
+**Output high after a Vbias step.** The first whole run with the new cell read vout_high
+1.2368 V at ss_cold (limit 1.23, 3 sigma of 30 samples), against 1.223 V before. In every
+sample the two no-load points at Vbias 4.2 V sat about 14 mV above those at 3.3 V. The PMOS
+followers had their n-wells on vbias, so the step of Vbias moved cz through the body effect
+(0.13 to 0.17 V/V, as the fresh review of the cell found), Cc carried that to ea_out, and
+the loop, a few tens of Hz wide at no load, had not pulled it back when the points were
+read. Each PMOS of the cell now sits in its own n-well on its source (m for the replica, cz
+for the follower), and the row reads 1.2187 V on the schematic. Rz at no load rose to 200
+MOhm with the body effect gone, and the margins held (loop bench, tt).
+
+**The AC analysis finds its own operating point.** One loop sample at ss_cold, 30 mA had its
+op regulated at 1.198 V, and the loop gain never crossed 0 dB. The ac that followed had
+started again from the junction guesses, as ngspice always does, and landed with fb at
+7.5 kV. A point of that kind, where gmin stepping also ends at kilovolts, turned up at tt
+too. The loop, rejection and holder benches now run ac first with keepopinfo, read vout and
+fb from the AC operating point, and try again straight through gmin stepping and then
+through source stepping, so the operating-point rows judge the very point the sweep used.
+
+**Release recovery at 4.7 uF still missed.** After a release from 30 mA the output
+overshoots 30 to 35 mV on 4.7 uF, under the overvoltage detector's threshold of about 50 mV,
+so the tail boost never starts. The pair then sees about 17 mV at fb and passes only a
+quarter of its 100 nA tail as output current, ea_out falls at about 0.6 mV/us (a probe copy of the
+load_step bench at ss_cold), and the pull-down starts only once ea_out is near 1.1 V, 0.6 V
+lower, so the output is still 20 to 30 mV high 1 ms later. Four attempts are recorded, each
+with `signoff sim signoff/parq.toml load_step --corner C --schematic` (iq with the iq bench):
+
+| Attempt | release_recovery, worst of tt / ss_cold / ff_hot |
+|---|---|
+| ten-unit tail boost, as built, eight-device Rz chain (extracted core) | 34.3 mV at ss_cold |
+| ten-unit boost with the class-AB Rz | 21.2 / 26.3 / 6.9 mV |
+| detector pull-up at L 13 instead of 10, threshold near 30 mV on vout | 21.2 / 13.7 / 8.1 mV |
+| thirty-unit boost (earlier, above) | probe ringing 17 mV at 0.5 uF |
+| fixed tail of eight units instead of two, with the class-AB Rz | 5.8 / 12.5 mV (tt, ss_cold); iq 0.90 uA at tt and 2.07 uA at ff_hot |
+
+A lower threshold chattered at ss_cold in the first cut (above). The larger tail cleared the
+4.7 uF case and raised the margins, but it still missed at 0.5 and 1 uF, and at ff_hot the
+part then draws more than the 2 uA that the specification allows at no load (its row is
+judged at tt only), so the tail stays at two units. The row stays open with its figure.
+
 ## Layout
 
 The core is drawn by layout/parq_core.py from one file a block (layout/parq_ea.py,

@@ -13,7 +13,7 @@ Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb_div fb_e
 .nodeset v(fb_div)=0.6
 
 * The soft start rests at vbias in regulation. Without that guess one 30 mA sample at
-* ss_cold settled with ss at 2.2 V and the output at 1.41 V, through all three tries.
+* ss_cold settled with ss at 2.2 V and the output at 1.41 V, through all its tries.
 .nodeset v(xdut.xbody.ss)={vdd}
 
 .param iload=1m
@@ -30,14 +30,19 @@ Vac fb_ac 0 dc 0 ac 1
 * ac finds an operating point of its own, and keepopinfo keeps it, so the point
 * that the rows judge is the one the sweep used. That point can land on a false
 * branch with the res_xhigh_po divider at kilovolts, so a second try goes straight
-* to gmin stepping and a third to source stepping.
+* to gmin stepping, a third steps gmin down to 1e-15, which found the regulated point
+* for one ss_cold mismatch sample at 1 mA where the others did not, and a fourth goes to
+* source stepping.
 option keepopinfo
 set try = 1
-repeat 3
+repeat 4
   if $try = 2
     option noopiter
   end
   if $try = 3
+    option gmin=1e-15
+  end
+  if $try = 4
     option gminsteps=0
   end
   ac dec 20 1e-6 100meg

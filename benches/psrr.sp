@@ -19,14 +19,19 @@ Iload vout 0 dc 1m
 * ac finds an operating point of its own, and keepopinfo keeps it, so the point
 * that the rows judge is the one the sweep used. That point can land on a false
 * branch with the res_xhigh_po divider at kilovolts, so a second try goes straight
-* to gmin stepping and a third to source stepping.
+* to gmin stepping, a third steps gmin down to 1e-15, which found the regulated point
+* for one ss_cold mismatch sample at 1 mA where the others did not, and a fourth goes to
+* source stepping.
 option keepopinfo
 set try = 1
-repeat 3
+repeat 4
   if $try = 2
     option noopiter
   end
   if $try = 3
+    option gmin=1e-15
+  end
+  if $try = 4
     option gminsteps=0
   end
   ac dec 20 10 10meg

@@ -176,17 +176,20 @@ runs at the corner named or in the whole run whose figures the README gives.
    * - V4
      - Rz rests on small weak-inversion devices; 32 degrees with mismatch at tt.
      - serious
-     - The Rz cell (a 20/10 diode and eight 10/7 devices in series) and its control
-       mirror were sized from their spread; the Rz block bench (30 samples, tt) gives
-       158 MOhm with one sigma of 15% at no load and 0.52 MOhm with 5.9% at 30 mA, the
-       no-load spread set by the pb line. On the extracted core the row reads 44.5
-       degrees at tt, 30 mA, 0.5 uF in one sample (open).
+     - Rz is now a class-AB pair of long 5 V devices from cz (the review of the class-AB
+       zero resistor plan, below), biased by a replica of twelve 4/8 fingers on each side,
+       so the spread of each threshold is averaged over large gates. The Rz block bench
+       (30 samples, tt) gives 201 MOhm with one sigma of 9.2% at no load and 0.357 MOhm
+       with 6.5% at 30 mA. On the extracted core the row reads 30.5 degrees at its worst
+       (ss_cold, 10 uA, 4.7 uF, one sample of ten), through a second path from the
+       output capacitor's current into the Rz control (design notes; open).
      - Rz block bench (benches/blocks); row phase_margin_mismatch, now also at no load
    * - V5
      - Operating points land on false branches.
      - serious
-     - Every operating-point bench prints its output, tries once more through gmin
-       stepping when it is off, and a row fails outside 1.2 V plus or minus 2.5%. A
+     - Every operating-point bench prints its output, reads it from the AC analysis's
+       own operating point, tries again when it is off (gmin stepping, gmin down to
+       1e-15, then source stepping), and a row fails outside 1.2 V plus or minus 2.5%. A
        netlist of the extracted core with merged fingers still landed on the divider's
        false branch at ss_cold and 30 mA, so the benches simulate Magic's own netlist.
      - rows loop_operating_point, loop_operating_point_mismatch, holder_operating_point,

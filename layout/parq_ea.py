@@ -53,6 +53,7 @@ TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.4
 GAP = 2.0            # between devices in a row
 CC_SIDE = 100.0
+CNA_SIDE = 45.0
 COVD_SIDE = 11.0
 
 
@@ -207,6 +208,20 @@ def draw(layout):
     sheet.via3(ea_x - 0.25, top_y + 0.75, ea_x + 0.25, top_y + 1.25)
     sheet.via2(ea_x - 0.2, top_y + 0.8, ea_x + 0.2, top_y + 1.2)
     router.climb("ea_out", top_y + 1.2)
+
+    # na's filter above Cc, bottom plate on vss
+    cna_x, cna_y = cc_x, cc_y + CC_SIDE + 4.0
+    mim(sheet, cna_x, cna_y, CNA_SIDE)
+    vss_x = router.trunks["vss"]
+    sheet.rect("met3", vss_x - 0.2, cna_y, cna_x, cna_y + 2.0)
+    sheet.via2(vss_x - 0.2, cna_y + 0.8, vss_x + 0.2, cna_y + 1.2)
+    router.climb("vss", cna_y + 1.2)
+    na_x = router.trunks["na"]
+    na_y = cna_y + CNA_SIDE - 4.0
+    sheet.rect("met4", na_x - 0.25, na_y, cna_x + 1.0, na_y + 2.0)
+    sheet.via3(na_x - 0.25, na_y + 0.75, na_x + 0.25, na_y + 1.25)
+    sheet.via2(na_x - 0.2, na_y + 0.8, na_x + 0.2, na_y + 1.2)
+    router.climb("na", na_y + 1.2)
 
     ports = router.finish()
     return sheet, ports

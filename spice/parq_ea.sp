@@ -71,4 +71,12 @@ Xrep_n na na m vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 Xrep_p vss vss m m sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=12 m=12
 Xrz_n vbias na cz vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrz_p vss vss cz cz sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* na filter
+* The copy carries Cout's own current, so the control current moved cz's rest point and
+* reached ea_out through Cc, a second path that cost 18 degrees at 10 uA, 0.5 uF on the
+* extracted core. 4 pF with the replica's 1/gm puts a pole near 4 kHz at 10 uA, which
+* follows the control current up. More capacitance takes margin at 4.7 uF and 100 uA,
+* where the same path helps.
+Xcna na vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends parq_ea

@@ -39,7 +39,7 @@ test-mode controller is SystemVerilog.
 | Block | File | Function |
 |---|---|---|
 | bias generator | spice/parq_bias.sp | beta multiplier on res_xhigh_po with start-up; 50 nA unit lines nb and pb |
-| error amplifier | spice/parq_ea.sp | native input quad in weak inversion, long PMOS mirror to vbias, Cc with the load-tracking Rz (a class-AB pair of source followers on Cc's bottom plate, set by a replica from the control current), overvoltage detector that boosts the tail |
+| error amplifier | spice/parq_ea.sp | native input quad in weak inversion, long PMOS mirror to vbias, Cc with the load-tracking Rz (a class-AB pair of source followers on Cc's bottom plate, set by a replica from the control current, with 4 pF on the replica's gate line), overvoltage detector that boosts the tail |
 | driver | spice/parq_drv.sp | native follower with a 6.5 uA pull-up limit, gate clamps to vout and to vin, pass-on pull-up, gate leaker, 5 V PMOS pull-down from vout, hold switches and soft-start clamp |
 | pass array | spice/parq_pass.sp (from spice/gen_pass.py) | 400 pass, 8 copy and 8 sense units of lvt 2/0.25 um, body on vout |
 | adaptive bias | spice/parq_adapt.sp | copy and sense drains held at vin, overload clamp, compressive mirrors into the tail, driver and Rz |
@@ -56,12 +56,12 @@ test-mode controller is SystemVerilog.
 
 The core (amplifier, driver and pass array) is drawn by layout/parq_core.py, which places
 three blocks, one file each, and wires them with straight met2 and met3 lines. It covers
-122.7 x 293.3 um (35,968 um2, the area figure of `signoff run signoff/core.toml`), most of
-it the amplifier's 100 x 100 um Cc at the top.
+122.7 x 342.3 um (41,978 um2, the area figure of `signoff run signoff/core.toml`), most of
+it the amplifier's 100 x 100 um Cc and the 45 x 45 um filter capacitor above it.
 
 | Block | File | Size | Drawn as |
 |---|---|---|---|
-| amplifier | layout/parq_ea.py | 121.3 x 189.2 um | six rows of devices over Cc, the Rz replicas in rows of their own, a met3 channel under each row and a met2 trunk for every net on the left; the input pair as an ABBA row |
+| amplifier | layout/parq_ea.py | 121.3 x 238.2 um | six rows of devices below Cc and the na filter, the Rz replicas in rows of their own, a met3 channel under each row and a met2 trunk for every net on the left; the input pair as an ABBA row |
 | driver | layout/parq_drv.py | 32.9 x 37.4 um | Xsink's 20 fingers and the gate clamps at the bottom, the vbias n-well on top, the two clamp diodes in isolated p-wells over one deep n-well |
 | pass array | layout/parq_pass.py | 32.0 x 57.7 um | 16 rows of 26 lvt fingers with two dummies at each end, in one isolated p-well; the copy and sense pairs point-symmetric in rows 2, 5, 10 and 13 |
 

@@ -247,6 +247,45 @@ too. The loop, rejection and holder benches now run ac first with keepopinfo, re
 fb from the AC operating point, and try again straight through gmin stepping and then
 through source stepping, so the operating-point rows judge the very point the sweep used.
 
+**A second path through the Rz control.** The whole run after the well change read 38.4
+degrees at ss_cold, 10 uA, 0.5 uF (42.1 at tt), and 31.2 in one mismatch sample, where the
+schematic gave 56.8. Dropping the extracted capacitors from the run's netlist gave back 9
+degrees for Cc's bottom plate and 18 for all of them, which pointed at Rz and cz again, but a
+wider Xq3, which lowers Rz, made the case worse (16/4 read 35.0, 24/4 31.4) while it helped
+100 uA. The amplifier's gain from fb to ea_out rose between 100 Hz and 1 kHz, the mark of a
+second path. The copy carries the output capacitor's current as well as the load, that
+current reaches na through the adaptive mirror, and the replica moves cz's rest point by
+about n Ut for each e-fold of control current, which Cc hands to ea_out. A capacitor from na
+to vss filters it, and its pole follows the control current, so it costs nothing at 30 mA.
+Three attempts on the extracted netlist at ss_cold, ten cases each (0 to 1 mA, 0.5 and 4.7
+uF), gave these worst margins:
+
+| Attempt | worst of the ten cases |
+|---|---|
+| as run (Xq3 8/4) | 38.4 deg (10 uA, 0.5 uF) |
+| Xq3 doubled, then tripled | 35.0, 31.4 deg (10 uA, 0.5 uF) |
+| fixed Rz current up by 1 and 2 nA | 47.2 deg (100 uA, 0.5 uF), 48.4 deg (no load, 4.7 uF) |
+| 2, 3, 4, 5, 10 pF on na | 46.6, 50.4, 51.4, 48.9, 40.3 deg |
+| 4 pF on na with 1 nA more fixed current | 51.4 deg |
+
+The same path that hurts at 0.5 uF helps at 4.7 uF and 100 uA, so a larger filter loses
+there what it wins at 0.5 uF. The amplifier now carries 4 pF on na (a 45 um MIM above Cc).
+The whole run after it (`signoff run signoff/parq.toml`, 25 December 2026, extracted core)
+and the loop bench again at each corner after the fourth operating-point try below
+(`signoff sim signoff/parq.toml loop --corner C`) read 47.5 degrees at worst on the grid
+(ss_cold, 100 uA, 2.2 uF), 49.9 at tt and 50.2 at ff_hot. With mismatch the 10 uA case is
+still short: sample 1 at 4.7 uF reads 30.5 degrees at ss_cold, 31.5 at tt and 37.0 at
+ff_hot, against 56.5 without mismatch at ss_cold, so phase_margin_mismatch stays open. The
+cure is to take the capacitor's current out of the Rz control, or to make cz's rest point
+independent of it, which changes the cell and needs its own review.
+
+**A fourth try for the operating point.** In the same run one ss_cold mismatch sample at 1
+and 30 mA landed on a false branch of the divider in all three tries (fb at -7.7 kV, then
++7.2 kV, then 0.81 V with vout at 1.266 V), and the rows could not be judged. With gmin
+stepped down to 1e-15 after the gmin-stepping try, the same sample found the regulated point
+(1.2023 V), so that is now the third try and source stepping the fourth.
+
+
 **Release recovery at 4.7 uF still missed.** After a release from 30 mA the output
 overshoots 30 to 35 mV on 4.7 uF, under the overvoltage detector's threshold of about 50 mV,
 so the tail boost never starts. The pair then sees about 17 mV at fb and passes only a

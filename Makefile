@@ -15,9 +15,9 @@ TMC_SOURCES := rtl/parq_tmc.sv rtl/parq_tmc_cosim.sv
 
 BENCHES := function iq dropout load_step loop holder_loop accuracy psrr sense \
 	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late \
-	vin_absent collapse
+	vin_absent collapse model logic logic_reset
 
-.PHONY: all rtl layout layout-png bench signoff crossings test unit check-args pass-netlist $(BENCHES) clean
+.PHONY: all rtl layout layout-png bench signoff crossings flow test unit check-args pass-netlist $(BENCHES) clean
 
 all: rtl
 	$(MAKE) bench BENCH=function CORNER=$(CORNER) KIT=$(KIT)
@@ -67,6 +67,10 @@ signoff: check-args rtl layout
 # the corner crossings, run once by hand and kept out of CI
 crossings: rtl layout
 	signoff run crossings/parq_crossings.toml
+
+# the controller through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 unit: rtl
 	@mkdir -p build

@@ -49,6 +49,9 @@ test-mode controller is SystemVerilog.
 | test switch | spice/parq_tsw.sp | 5 V transmission gate from the sense cascode to tpin |
 | core, top | spice/parq_core.sp, spice/parq.sp | amplifier, driver and pass array, drawn and extracted; the top with the rails' resistance from the layout, p-well junctions and estimated wire loads outside the core |
 | controller | rtl/parq_tmc.sv | serial test-mode interface with an unlock key |
+| model | model/parq_model.sv | real-number model of the whole regulator for Icarus, with the controller's RTL inside; its parameters are fitted by model/model_bench.py from block simulations at the run's corner (model/README.md) |
+| controller benches | tb/parq_tmc_tb.sv, tb/parq_tmc_reset_tb.sv | self-checking testbench around the model, and the reset test from unknown and random register states |
+| controller flow | flow/ | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate |
 
 ## Layout
 
@@ -93,76 +96,97 @@ controller's registers have no defined state before reset.
 Every row, with its worst figure at each corner (the lowest for a lower limit, the highest
 for an upper one). The amplifier, driver and pass array are simulated as the core extracted
 from its layout (Magic's netlist, capacitance only, with the rails' resistance from the
-layout script in spice/parq.sp), and the other blocks as schematics. The figures come from
-the run `signoff run signoff/parq.toml -v` of 24 December 2026 on the circuit of commit
-961fa2e, which ended in SIGNOFF FAIL only because signoff/pending did not yet list
-phase_margin_mismatch; with the list of this commit every failing row is on it. vout_low
-and vout_high give the 3 sigma figure of 30 samples, sense_error and phase_margin_mismatch
-the worst of their samples. A dash is a corner that the row does not name.
+layout script in spice/parq.sp), and the other blocks as schematics. signoff's own table
+(spec/table.md) marks these rows "met on the schematic", and its log notes which blocks ran
+from their SPICE netlists with no layout extracted.
+The model's parameters are fitted at each corner from block simulations of the same netlists.
+vout_low and vout_high give the 3 sigma figure of 30 samples, sense_error and
+phase_margin_mismatch the worst of their samples. A dash is a corner that the row does not
+name. The runs are:
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt | at most 2.5 % | 2.07 | – | – |
-| function | at most 2.5 % | 2.07 | 2.04 | 2.10 |
-| iq | at most 2 uA | 0.606 | – | – |
-| dropout | at most 200 mV | 74.8 | 75.1 | 80.6 |
-| undershoot | at most 150 mV | 69.6 | 71.2 | 69.3 |
-| phase_margin | at least 45 deg | 46.0 | 48.6 | 45.9 |
-| vout_low | at least 1.17 V | 1.187 | 1.186 | 1.189 |
-| vout_high | at most 1.23 V | 1.224 | 1.223 | 1.225 |
-| psrr_1k | at least 45 dB | 60.0 | 56.1 | 61.6 |
-| sense_error | at most 20 % | 95.7, missed | 972, missed | 10.3 |
-| iq_stretch | at most 1.2 uA, stretch | 0.606 | – | – |
-| psrr_100k | at least 20 dB, stretch | 59.4 | 57.6 | 60.6 |
-| startup_bias_first_vgs | at most 1.95 V | 0.878 | 0.883 | 0.878 |
-| startup_vin_first_vgs | at most 1.95 V | 0.847 | 0.832 | 0.792 |
-| startup_bias_first_vout | at most 2.5 % | 0.048 | 0.117 | 0.155 |
-| startup_vin_first_vout | at most 2.5 % | 0.048 | 0.143 | 0.155 |
-| bias_startup | at least 20 nA | 50.2 | 39.4 | 68.2 |
-| holder_phase_margin | at least 45 deg | 71.0 | 67.0 | 88.9 |
-| model_undershoot | at most 25 % | not built | not built | not built |
-| model_grid | at least 84 | not built | not built | not built |
-| logic_bench | at most 0 | not built | – | – |
-| logic_reset | at most 0 | not built | – | – |
-| flow_violations | at most 0 | not built | – | – |
-| flow_setup_slack | at least 0 ns | not built | – | – |
-| flow_hold_slack | at least 0 ns | not built | – | – |
+| Run | Command | Circuit |
+|---|---|---|
+| A | `signoff run signoff/parq.toml -v`, 25 December 2026 | commit 3c8ecd1, with the benches' earlier three operating-point tries |
+| B | `signoff sim signoff/parq.toml loop --corner C`, and `psrr holder_loop` likewise, at each corner | commit 3c8ecd1 |
+| C | `signoff sim signoff/parq.toml model --corner C` at each corner | commit 3c8ecd1 and the model as committed after it |
+| D | `signoff sim signoff/parq.toml logic logic_reset --corner tt` and `... flow --corner tt` | the controller as committed |
 
-Rows of the project's own, for the design review's findings (doc/design_review.rst), from
-the same run:
+Run A ended in SIGNOFF FAIL, because one ss_cold mismatch sample of the loop bench landed on
+a false branch in all three of its operating-point tries, and the model, logic and flow
+benches did not exist yet. Run B, with the fourth try, judged every sample.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| copy_drain | at most 20 mV | 26.3, missed | 85.4, missed | 3.92 |
-| pass_on_vgs | at most 1.95 V | 1.444 | 1.310 | 1.322 |
-| startup_bias_first_overshoot | at most 30 mV | 9.02 | 8.95 | 18.8 |
-| startup_vin_first_overshoot | at most 30 mV | 7.64 | 8.96 | 10.0 |
-| startup copy and sense drain-source, largest | at most 1.95 V | 0.657 | 0.601 | 0.755 |
-| vin_absent_current | at most 2 uA | 0.539 | 0.422 | 0.800 |
-| collapse_gate_vin | at most 1.95 V | 1.631 | 1.685 | 1.549 |
-| probe_ringing | at most 2 mV | 14.5, missed | 6.80, missed | 35.0, missed |
-| release_recovery | at most 5 mV | 30.5, missed | 34.3, missed | 6.63, missed |
-| phase_margin_sink | at least 45 deg | 66.4 | 65.3 | 62.5 |
-| phase_margin_mismatch | at least 45 deg | 44.5, missed | 47.3 | 44.7, missed |
-| vlogic_late_mode | at most 0.5 V | 0.182 | 0.259 | 0.116 |
-| vlogic_late_vout | at most 2.5 % | 0.048 | 0.304 | 0.155 |
-| operating points of loop, holder_loop, psrr and dropout | at most 2.5 % | 1.40 | 1.24 | 1.55 |
+| Row | Limit | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|---|
+| function_tt | at most 2.5 % | 1.12 | – | – | extracted core, A |
+| function | at most 2.5 % | 1.12 | 1.061 | 1.1 | extracted core, A |
+| iq | at most 2 uA | 0.606 | – | – | extracted core, A |
+| dropout | at most 200 mV | 74.8 | 75.1 | 80.6 | extracted core, A |
+| undershoot | at most 150 mV | 69.4 | 71.0 | 68.8 | extracted core, A |
+| phase_margin | at least 45 deg | 49.9 | 47.5 | 50.2 | extracted core, B |
+| vout_low | at least 1.17 V | 1.1917 | 1.1915 | 1.1909 | extracted core, A |
+| vout_high | at most 1.23 V | 1.2198 | 1.2198 | 1.2202 | extracted core, A |
+| psrr_1k | at least 45 dB | 60.0 | 56.0 | 61.6 | extracted core, B |
+| sense_error | at most 20 % | 12.5 | 13.5 | 11.0 | extracted core, A |
+| iq_stretch | at most 1.2 uA | 0.606 | – | – | extracted core, A |
+| psrr_100k | at least 20 dB | 60.9 | 59.0 | 62.2 | extracted core, B |
+| startup_bias_first_vgs | at most 1.95 V | 0.878 | 0.884 | 0.879 | extracted core, A |
+| startup_vin_first_vgs | at most 1.95 V | 0.847 | 0.832 | 0.792 | extracted core, A |
+| startup_bias_first_vout | at most 2.5 % | 0.0476 | 0.0446 | 0.155 | extracted core, A |
+| startup_vin_first_vout | at most 2.5 % | 0.0476 | 0.0446 | 0.155 | extracted core, A |
+| bias_startup | at least 20 nA | 50.2 | 39.4 | 68.2 | extracted core, A |
+| holder_phase_margin | at least 45 deg | 71.0 | 67.0 | 89.1 | extracted core, B |
+| model_undershoot | at most 25 % | 7.94 | 8.01 | 5.26 | model and extracted core, C |
+| model_grid | at least 84  | 84.0 | 84.0 | 84.0 | model, C |
+| logic_bench | at most 0  | 0 | – | – | RTL with the model, D |
+| logic_reset | at most 0  | 0 | – | – | RTL with the model, D |
+| flow_violations | at most 0  | 0 | – | – | routed controller, D |
+| flow_setup_slack | at least 0 ns | 5.71 | – | – | routed controller, D |
+| flow_hold_slack | at least 0 ns | 0.109 | – | – | routed controller, D |
+
+Rows of the project's own, for the design review's findings (doc/design_review.rst) and the
+model's worst case over the grid:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source, run |
+|---|---|---|---|---|---|
+| copy_drain | at most 20 mV | 2.25 | 0.965 | 3.92 | extracted core, A |
+| pass_on_vgs | at most 1.95 V | 1.4444 | 1.3098 | 1.3224 | extracted core, A |
+| startup_bias_first_overshoot | at most 30 mV | 9.13 | 7 | 11.5 | extracted core, A |
+| startup_vin_first_overshoot | at most 30 mV | 9.13 | 7 | 11.6 | extracted core, A |
+| startup_bias_first_copy_vds | at most 1.95 V | 0.6 | 0.464 | 0.75 | extracted core, A |
+| startup_bias_first_sense_vds | at most 1.95 V | 0.336 | 0.271 | 0.356 | extracted core, A |
+| startup_vin_first_copy_vds | at most 1.95 V | 0.6 | 0.45 | 0.75 | extracted core, A |
+| startup_vin_first_sense_vds | at most 1.95 V | 0.193 | 0.27 | 0.0397 | extracted core, A |
+| vin_absent_current | at most 2 uA | 0.539 | 0.422 | 0.799 | extracted core, A |
+| collapse_gate_vin | at most 1.95 V | 1.6237 | 1.6798 | 1.5439 | extracted core, A |
+| probe_ringing | at most 2 mV | 16.8, missed | 7.52, missed | 18.6, missed | extracted core, A |
+| vlogic_late_mode | at most 0.5 V | 0.182 | 0.259 | 0.116 | extracted core, A |
+| vlogic_late_vout | at most 2.5 % | 0.0476 | 0.0446 | 0.155 | extracted core, A |
+| release_recovery | at most 5 mV | 25.5, missed | 27.4, missed | 4.71 | extracted core, A |
+| phase_margin_sink | at least 45 deg | 74.3 | 73.6 | 70.8 | extracted core, B |
+| loop_operating_point | at most 2.5 % | 0.278 | 0.166 | 0.452 | extracted core, B |
+| loop_operating_point_mismatch | at most 2.5 % | 0.66 | 0.832 | 0.844 | extracted core, B |
+| holder_operating_point | at most 2.5 % | 0.278 | 0.166 | 0.452 | extracted core, B |
+| psrr_operating_point | at most 2.5 % | 0.0475 | 0.045 | 0.155 | extracted core, B |
+| dropout_operating_point | at most 2.5 % | 0.147 | 0.157 | 0.152 | extracted core, A |
+| phase_margin_mismatch | at least 45 deg | 31.5, missed | 30.5, missed | 37.0, missed | extracted core, B |
+| model_undershoot_worst | at most 150 mV | 124.7 | 133.3 | 98.7 | model, C |
+| model_pm_worst | at least 45 deg | 55.9 | 58.0 | 45.5 | model, C |
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, which ended in SIGNOFF
-PASS on 24 December 2026 at commit d6639bb: zero DRC errors in KLayout and Magic, an LVS
+PASS on 25 December 2026 at commit 3c8ecd1: zero DRC errors in KLayout and Magic, an LVS
 match, its extraction, the planted layout fault caught by LVS, and dropout on the extracted
 core at 74.8, 75.1 and 80.6 mV (tt, ss_cold, ff_hot; limit 200 mV).
 
-Missed now: sense_error and copy_drain, which share one limit cycle after a step from no
-load (design notes), phase_margin_mismatch, which the extraction moved under 45 degrees, and
-the two rows on a release that were already open. The reasons are in signoff/pending. The
-model, the controller's bench, reset test and flow, and the datasheet are not built yet.
+Missed now: phase_margin_mismatch, through a second path from the output capacitor's
+current into the Rz control (design notes), and the two rows on a release that were already
+open. The reasons are in signoff/pending. The datasheet is not written yet.
 
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
-Icarus Verilog, Magic, Netgen, KLayout, a Python with the klayout module (`$PYTHON_EXE`)
-and the sky130A kit under `$PDK_ROOT`. `signoff run` prints one verdict on its
+Icarus Verilog, Magic, Netgen, KLayout, a Python with the klayout module (`$PYTHON_EXE`),
+Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A
+kit under `$PDK_ROOT`. `signoff run` prints one verdict on its
 last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending.
 
@@ -170,9 +194,10 @@ failed is on the list of open items in signoff/pending.
 |---|---|
 | `make` | builds the controller for co-simulation and runs the whole-circuit bench at tt, printing its figures |
 | `make test` | what CI runs: the project's own tests, then `signoff run` whole on signoff/parq.toml and signoff/core.toml |
-| `make BENCH CORNER=ss_cold` | one bench (function, iq, dropout, load_step, loop, holder_loop, accuracy, psrr, sense, startup_bias_first, startup_vin_first, bias_startup, ratios, pass_on, vlogic_late, vin_absent, collapse) at one corner |
+| `make BENCH CORNER=ss_cold` | one bench (function, iq, dropout, load_step, loop, holder_loop, accuracy, psrr, sense, startup_bias_first, startup_vin_first, bias_startup, ratios, pass_on, vlogic_late, vin_absent, collapse, model, logic, logic_reset) at one corner |
 | `make signoff` | the whole sign-off alone, after drawing the core |
 | `make layout` | draws the core into build/gds/parq_core.gds |
+| `make flow` | takes the controller through the stock OpenROAD flow in build/flow and prints its violations and slack |
 | `make block-bias` | one block's own bench by hand (bias, div, pass, adapt, rz, pwell, tmc) |
 | `make crossings` | the corner crossings, outside CI (doc/crossings.md) |
 

@@ -17,7 +17,7 @@ BENCHES := function iq dropout load_step loop holder_loop accuracy psrr sense \
 	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late \
 	vin_absent collapse model logic logic_reset
 
-.PHONY: all rtl layout layout-png bench signoff crossings flow test unit check-args pass-netlist $(BENCHES) clean
+.PHONY: all rtl layout layout-png datasheet-plots bench signoff crossings flow test unit check-args pass-netlist $(BENCHES) clean
 
 all: rtl
 	$(MAKE) bench BENCH=function CORNER=$(CORNER) KIT=$(KIT)
@@ -43,6 +43,10 @@ build/gds/parq_core.gds: $(LAYOUT_SCRIPTS)
 # the picture of the core in doc/
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py
+
+# the datasheet's curves in doc/, from the last sign-off run
+datasheet-plots:
+	$(PYTHON_EXE) doc/plot_datasheet.py build/signoff/parq
 
 # one bench at one corner, while designing
 bench: check-args rtl layout

@@ -46,5 +46,6 @@ let dropout_mv = (vin_drop-vout_low)*1e3
 let drive = v(xdut.xbody.gate)-v(xdut.xbody.vout_c)
 meas tran gate_drive_v find drive at=$&t_drop
 print vout_op_error_pct dropout_mv
+wrdata dropout_curve.txt v(vin) v(vout)
 .endc
 .end

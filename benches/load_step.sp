@@ -26,4 +26,17 @@ Iload vout 0 dc 10u pwl(0 10u 100u 10u 101u 30m 150u 30m 150.1u 30.1m 300u 30.1m
 * return 1 ms after the release, at the same 10 uA as before the first step
 .meas tran vout_release find v(vout) at=1.3m
 .meas tran release_error_mv param='abs(vout_release-vout_pre)*1e3'
+
+* vout from 90 to 160 us for the datasheet's plot. Under -b a deck with a .control
+* block runs its analyses again after the block, so the block ends in quit.
+.control
+run
+let first = floor(length(time)*mean(time lt 90u)+0.5)
+let last = floor(length(time)*mean(time le 160u)-0.5)
+let step_time = time[$&first,$&last]
+let step_vout = v(vout)[$&first,$&last]
+setscale step_time
+wrdata load_step_vout.txt step_vout
+quit
+.endc
 .end

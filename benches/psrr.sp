@@ -56,5 +56,7 @@ meas ac gain_100k find vdb(vout) at=1e5
 let psrr_1k_db = -gain_1k
 let psrr_100k_db = -gain_100k
 print psrr_1k_db psrr_100k_db
+let vin_rejection_db = -vdb(vout)
+wrdata psrr_curve.txt vin_rejection_db
 .endc
 .end

@@ -32,8 +32,11 @@ from the schematic.
      - Partly fixed: the clamp is one wide PMOS whose gate sits on a bias unit in an
        lvt diode above vout, so one threshold and one diode set it, not a stack. A twin
        referenced to vin holds the gate within the rating of the lower rail. It is not
-       referenced to vref, and it is not yet run with mismatch, so that stays open.
-     - rows pass_on_vgs, startup_bias_first_vgs and startup_vin_first_vgs at every corner
+       referenced to vref, but it holds at the crossings (1.548 V at most, doc/crossings.md)
+       and with mismatch (10 samples a corner, 1.454 V at most at tt, `signoff sim
+       signoff/parq.toml pass_on --corner C --samples 10`), so it stands as built.
+     - rows pass_on_vgs, pass_on_vgs_mismatch, startup_bias_first_vgs and
+       startup_vin_first_vgs at every corner
    * - R3
      - The native follower cannot give 1.5 V of gate drive at Vbias 3.3 V; dropout
        rises to 210 to 240 mV.
@@ -210,8 +213,9 @@ runs at the corner named or in the whole run whose figures the README gives.
    * - V8
      - The R2 row describes a res_xhigh_po clamp reference that was not built.
      - minor
-     - Corrected above.
-     - this table
+     - Corrected above. The gate-source rows hold at the crossings and with mismatch, so
+       R2 is closed by the clamp as built.
+     - this table; row pass_on_vgs_mismatch
    * - V9
      - With Vin at 0 the part draws 6.8 uA at tt and 233 uA at ff_hot from Vbias.
      - serious

@@ -110,6 +110,7 @@ name. The runs are:
 | B | `signoff sim signoff/parq.toml loop --corner C`, and `psrr holder_loop` likewise, at each corner | commit 3c8ecd1 |
 | C | `signoff sim signoff/parq.toml model --corner C` at each corner | commit 3c8ecd1 and the model as committed after it |
 | D | `signoff sim signoff/parq.toml logic logic_reset --corner tt` and `... flow --corner tt` | the controller as committed |
+| F | `signoff sim signoff/parq.toml pass_on --corner C --samples 10` at each corner | commit 3c8ecd1 |
 
 Run A ended in SIGNOFF FAIL, because one ss_cold mismatch sample of the loop bench landed on
 a false branch in all three of its operating-point tries, and the model, logic and flow
@@ -150,6 +151,7 @@ model's worst case over the grid:
 |---|---|---|---|---|---|
 | copy_drain | at most 20 mV | 2.25 | 0.965 | 3.92 | extracted core, A |
 | pass_on_vgs | at most 1.95 V | 1.4444 | 1.3098 | 1.3224 | extracted core, A |
+| pass_on_vgs_mismatch | at most 1.95 V | 1.454 | 1.343 | 1.333 | extracted core, F |
 | startup_bias_first_overshoot | at most 30 mV | 9.13 | 7 | 11.5 | extracted core, A |
 | startup_vin_first_overshoot | at most 30 mV | 9.13 | 7 | 11.6 | extracted core, A |
 | startup_bias_first_copy_vds | at most 1.95 V | 0.6 | 0.464 | 0.75 | extracted core, A |
@@ -179,7 +181,8 @@ core at 74.8, 75.1 and 80.6 mV (tt, ss_cold, ff_hot; limit 200 mV).
 
 Missed now: phase_margin_mismatch, through a second path from the output capacitor's
 current into the Rz control (design notes), and the two rows on a release that were already
-open. The reasons are in signoff/pending. The datasheet is not written yet.
+open. The reasons are in signoff/pending. The datasheet for an integrator is
+doc/datasheet.md, with its curves drawn by doc/plot_datasheet.py.
 
 ## Tools and commands
 
@@ -197,6 +200,7 @@ failed is on the list of open items in signoff/pending.
 | `make BENCH CORNER=ss_cold` | one bench (function, iq, dropout, load_step, loop, holder_loop, accuracy, psrr, sense, startup_bias_first, startup_vin_first, bias_startup, ratios, pass_on, vlogic_late, vin_absent, collapse, model, logic, logic_reset) at one corner |
 | `make signoff` | the whole sign-off alone, after drawing the core |
 | `make layout` | draws the core into build/gds/parq_core.gds |
+| `make datasheet-plots` | redraws the datasheet's curves in doc/ from the last `signoff run` of signoff/parq.toml |
 | `make flow` | takes the controller through the stock OpenROAD flow in build/flow and prints its violations and slack |
 | `make block-bias` | one block's own bench by hand (bias, div, pass, adapt, rz, pwell, tmc) |
 | `make crossings` | the corner crossings, outside CI (doc/crossings.md) |

@@ -1,0 +1,207 @@
+# PARQ datasheet
+
+PARQ is a 1.2 V, 30 mA low-dropout regulator macro for SKY130, made for the always-on domain
+of a battery-run sensor chip. The pass device is an NMOS (lvt fingers in an isolated p-well)
+fed from a buck output on vin. Every control circuit runs from the battery rail vbias, so the
+pass gate can be driven well above the output. A copy of the pass device senses the load
+current and feeds a compressed share of it into the error amplifier and the driver, so the
+part draws about 0.6 uA with no load and its loop speeds up as the load rises. The reference
+(0.6 V) and the logic rail come from outside the macro. A serial test mode lets the
+production tester switch the pass device fully on or read the load current divided by 50 at
+a test pin.
+
+## Block diagram
+
+```
+                   vbias                                      vin
+                     │                                         │
+  vref ──► error amp ──► driver ────────── gate ──────────► pass array ──┬──── vout
+           Cc + Rz       clamp, sink                        pass, copy,  │     Cout off chip
+             ▲   ▲                                          sense        │
+             │   └─────────── divider R1 ‖ Cff ◄─────────────────────────┘
+             │                                               │copy  │sense
+           adaptive bias ◄───────────────────────────────────┘      └──► test switch ──► tpin
+           bias generator, Vin hold and soft start
+  tm_clk, tm_data, rst_n ──► controller ──► level shifters ──► pass_on, sense_on
+```
+
+The amplifier, driver and pass array form the drawn core (parq_core). The bias generator,
+adaptive bias, divider, Vin hold, level shifters and test switch are still schematics, and
+the controller is standard-cell logic on vlogic, taken through the stock OpenROAD flow.
+
+## Pins
+
+| Pin | Range | Function |
+|---|---|---|
+| vbias | 3.3 to 4.2 V | supply of the control circuits and of the pass array's deep n-well |
+| vin | 1.5 to 1.95 V | pass-device drain, from the buck converter |
+| vout | 1.2 V | regulated output, 0 to 30 mA |
+| vss | 0 V | ground |
+| vref | 0.6 V | reference input |
+| vlogic | 1.62 to 1.98 V | logic rail of the test-mode controller |
+| tm_clk | vlogic | serial clock of the test mode, 50 MHz at most |
+| tm_data | vlogic | serial data of the test mode, sampled on the rising edge of tm_clk |
+| rst_n | vlogic | controller reset, active low, weak pull-down inside |
+| tpin | vin + 0.3 V to vbias | test pin, sinks load/50 in sense-out mode |
+
+tpin must never rise above vbias, power-up included, because the test switch's PMOS sits in
+an n-well on vbias.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vbias | 3.3 | 3.7 | 4.2 | V |
+| vin | 1.5 | 1.8 | 1.95 | V |
+| vlogic | 1.62 | 1.8 | 1.98 | V |
+| vref | | 0.6 | | V |
+| load current | 0 | | 30 | mA |
+| output capacitor | 0.5 | 1 | 4.7 | uF |
+| capacitor ESR | 5 | | 500 | mOhm |
+| temperature | 0 | 27 | 70 | C |
+
+The figures below come from three corners:
+
+| Corner | Process | vbias | vin | vlogic | Temperature | Resistors, capacitors |
+|---|---|---|---|---|---|---|
+| tt | tt | 3.7 V | 1.8 V | 1.8 V | 27 C | typical |
+| ss_cold | ss | 3.3 V | 1.5 V | 1.62 V | 0 C | high |
+| ff_hot | ff | 4.2 V | 1.95 V | 1.98 V | 70 C | low |
+
+## Electrical characteristics
+
+Typical is the tt figure, and minimum and maximum are the extremes over the three corners.
+Where a row sweeps load, capacitor or ESR, each corner contributes its worst case. The core
+is simulated as extracted from its layout (Magic, capacitance only, with the rails' series
+resistance from the layout script), and the other blocks as schematics. The runs are listed
+under Runs below.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source, run |
+|---|---|---|---|---|---|---|---|
+| quiescent current | no load, vbias plus vin, tt only | | 0.606 | | at most 2 (1.2 stretch) | uA | extracted core, A |
+| dropout | 30 mA, vbias 3.3 V, vout 2 % low | 74.8 | 74.8 | 80.6 | at most 200 | mV | extracted core, A |
+| output voltage, low side | line, load, 3 sigma of 30 mismatch samples | 1.1909 | 1.1917 | | at least 1.17 | V | extracted core, A |
+| output voltage, high side | line, load, 3 sigma of 30 mismatch samples | | 1.2198 | 1.2202 | at most 1.23 | V | extracted core, A |
+| settled output error | power-up, then loads from 0 to 30 mA | 1.061 | 1.12 | 1.12 | at most 2.5 | % | extracted core, A |
+| undershoot | 10 uA to 30 mA in 1 us, 1 uF, 5 mOhm | 68.8 | 69.4 | 71.0 | at most 150 | mV | extracted core, A |
+| phase margin | 0 to 30 mA, 0.5 to 4.7 uF, 5 to 500 mOhm | 47.5 | 49.9 | 50.2 | at least 45 | deg | extracted core, B |
+| phase margin, sinking | 2 uA into vout, 0.5 and 4.7 uF | 70.8 | 74.3 | 74.3 | at least 45 | deg | extracted core, B |
+| Vin rejection at 1 kHz | 1 mA, 1 uF | 56.0 | 60.0 | 61.6 | at least 45 | dB | extracted core, B |
+| Vin rejection at 100 kHz | 1 mA, 1 uF | 59.0 | 60.9 | 62.2 | at least 20 (stretch) | dB | extracted core, B |
+| sense-out error | tpin current against load/50, 1 to 30 mA, mismatch | 11.0 | 12.5 | 13.5 | at most 20 | % | extracted core, A |
+| pass gate-source voltage in pass-on | vin 1.5 and 1.95 V | 1.3098 | 1.4444 | 1.4444 | at most 1.95 | V | extracted core, A |
+| start-up overshoot | either rail first, 0 to 1 mA, 0.5 to 4.7 uF | 7 | 9.13 | 11.6 | at most 30 | mV | extracted core, A |
+| vbias current with vin absent | vin at 0 V | 0.422 | 0.539 | 0.799 | at most 2 | uA | extracted core, A |
+| bias current after start-up | fast and slow vbias ramps from zero | 39.4 | 50.2 | 68.2 | at least 20 | nA | extracted core, A |
+
+Three rows are run and still missed. They stand as open items in the sign-off, each with at
+least three attempts recorded in the design notes, and an integrator should plan around them:
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | Source, run |
+|---|---|---|---|---|---|---|---|
+| phase margin with mismatch | worst of ten samples over the load and capacitor grid | 31.5 | 30.5 | 37.0 | at least 45 | deg | extracted core, B |
+| release recovery | output 1 ms after a 30 mA to 10 uA release | 25.5 | 27.4 | 4.71 | at most 5 | mV | extracted core, A |
+| probe ringing | ringing 20 to 50 us after a 100 uA probe step | 16.8 | 7.52 | 18.6 | at most 2 | mV | extracted core, A |
+
+The margin with mismatch falls through a second path from the output capacitor's current into
+the Rz control, and is worst at 10 uA with 4.7 uF. After a release from 30 mA the output stays
+above its regulated value for longer than the row allows with 4.7 uF, and the probe ringing
+is worst with 0.5 uF.
+
+The real-number model of the whole regulator is fitted at each corner from block simulations
+of the same netlists. It matches the transistors' undershoot within 7.94, 8.01 and 5.26 %
+(tt, ss_cold, ff_hot, limit 25 %, run C). Over the full load and capacitor grid it gives
+undershoots of at most 124.7, 133.3 and 98.7 mV and phase margins of at least 55.9, 58.0 and
+45.5 degrees (model, run C). These are model figures and sign off nothing on their own.
+
+## Typical curves
+
+The curves are drawn by doc/plot_datasheet.py (`make datasheet-plots` redraws them from the
+last sign-off run), and each names its source and run at its foot.
+
+![Load step at the three corners](parq_load_step.png)
+
+The load step from 10 uA to 30 mA with 1 uF and 5 mOhm, at the three corners, from run E.
+
+![Loop gain at the worst case of the phase margin](parq_loop.png)
+
+The loop gain at the worst case of the phase margin (ss_cold, 100 uA, 2.2 uF, 5 mOhm), from
+run E. The dotted line marks the 0 dB crossing.
+
+![Vin rejection at the three corners](parq_psrr.png)
+
+Rejection of vin at 1 mA and 1 uF from 10 Hz to 10 MHz, from run E.
+
+![Dropout at the three corners](parq_dropout.png)
+
+vout against vin at 30 mA and vbias 3.3 V, as vin ramps down from 1.8 V at 0.4 V/ms, from
+run E.
+
+![Quiescent current](parq_iq.png)
+
+The quiescent current at no load, from run E. The specification asks for this row at tt
+alone, so the other two corners have no bar.
+
+## Test modes
+
+The controller idles while tm_data is low. A frame starts with a 1 (the start bit) and
+carries 16 more bits, MSB first, each sampled on a rising edge of tm_clk:
+
+| Bits | Width | Content |
+|---|---|---|
+| start | 1 | 1 |
+| 15 to 8 | 8 | key, A5 hex |
+| 7 to 2 | 6 | zero |
+| 1 to 0 | 2 | mode code |
+
+The frame takes effect on its last bit. With the right key and zero bits, the code sets the
+mode, and any other complete frame returns the mode to normal. A free-running tm_clk with
+tm_data low holds the mode.
+
+| Code | Mode | Effect |
+|---|---|---|
+| 00 | normal | the regulator runs |
+| 01 | pass-on | the gate is driven to its clamp, so vout follows vin less the pass resistance |
+| 10 | sense-out | the sense fingers' drain is switched to tpin, which sinks load/50 while the regulator keeps regulating |
+| 11 | normal | as 00 |
+
+For example, pass-on is entered by the 17 bits 1 1010 0101 000000 01, and any frame with a
+wrong key (say 1 1010 0100 000000 01) returns the part to normal mode. tpin must be held
+between vin + 0.3 V and vbias whenever sense-out is selected. The decoded pass_on and
+sense_on are registered and never both high. The controller meets timing with 5.71 ns of
+setup slack and 0.109 ns of hold slack after the stock OpenROAD flow (routed controller,
+run D).
+
+## Reset
+
+rst_n low clears the frame and returns the mode to normal. The system's power-on reset must
+hold rst_n low until vlogic is valid, because the controller's registers have no defined
+state before reset. The weak pull-down inside keeps rst_n low while the pin floats. The
+level shifters stay low while vlogic is under 1.2 V, so the analog blocks see normal mode
+during power-up. Note that a level shifter left high in a test mode stays high if vlogic
+then collapses, until leakage releases it (milliseconds at tt). This is still an open item.
+
+## Layout
+
+![The drawn core](parq_core.png)
+
+The core (amplifier, driver and pass array) covers 122.7 x 342.3 um (41,978 um2). Most of it
+is the amplifier's 100 x 100 um Cc and the 45 x 45 um filter capacitor above it. The pass
+array's vin and vout rails are fed from both sides, and their series
+resistance from the layout is 0.1950 ohm (vin) and 0.1824 ohm (vout). The core passes DRC in
+KLayout and Magic and matches its schematic in LVS (`signoff run signoff/core.toml`,
+SIGNOFF PASS at commit 3c8ecd1). The other blocks are not drawn yet, so the macro's final
+size is still open.
+
+## Runs
+
+| Run | Command | Circuit |
+|---|---|---|
+| A | `signoff run signoff/parq.toml -v` | commit 3c8ecd1 |
+| B | `signoff sim signoff/parq.toml loop --corner C`, and `psrr holder_loop` likewise, at each corner | commit 3c8ecd1 |
+| C | `signoff sim signoff/parq.toml model --corner C` at each corner | commit 3c8ecd1 and the model after it |
+| D | `signoff sim signoff/parq.toml logic logic_reset --corner tt` and `... flow --corner tt` | the controller as committed |
+| E | `signoff sim signoff/parq.toml dropout psrr load_step --corner tt,ss_cold,ff_hot --samples 0`, `... iq --corner tt --samples 0`, and `... loop --corner tt,ss_cold,ff_hot --at iload=1e-5,1e-4 --at cout=2.2e-6 --at esr=0.005 --samples 0` | the circuit of commit 3c8ecd1, with the benches' curve files |
+
+Run E repeats the figures of runs A and B for its cases (for example 69.4, 71.0 and 68.8 mV
+of undershoot, and 47.46 degrees at the loop's worst case).

@@ -65,6 +65,22 @@ def mim(sheet, x, y, side):
     sheet.contacts(x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, "via3", 0.2, 1.0)
 
 
+
+def wired_mim(sheet, router, x, y, side, bottom, top):
+    """A MIM with its bottom plate taken left to its trunk in met3 at the bottom edge, and
+    its top plate in met4 near the top edge."""
+    mim(sheet, x, y, side)
+    bottom_x = router.trunks[bottom]
+    sheet.rect("met3", bottom_x - 0.2, y, x, y + 2.0)
+    sheet.via2(bottom_x - 0.2, y + 0.8, bottom_x + 0.2, y + 1.2)
+    router.climb(bottom, y + 1.2)
+    top_x = router.trunks[top]
+    top_y = y + side - 4.0
+    sheet.rect("met4", top_x - 0.25, top_y, x + 1.0, top_y + 2.0)
+    sheet.via3(top_x - 0.25, top_y + 0.75, top_x + 0.25, top_y + 1.25)
+    sheet.via2(top_x - 0.2, top_y + 0.8, top_x + 0.2, top_y + 1.2)
+    router.climb(top, top_y + 1.2)
+
 def covd(sheet, router, tracks, x, y):
     """The detector's 0.25 pF, top plate on ovd and bottom plate on vss, reached from
     the channel under the row."""
@@ -195,33 +211,10 @@ def draw(layout):
     for box in thick:
         sheet.rect("hvi", *box)
 
-    # Cc above the rows, nothing drawn under it
+    # Cc above the rows, nothing drawn under it, and na's filter above Cc
     cc_x, cc_y = LEFT + 1.0, y + 1.0
-    mim(sheet, cc_x, cc_y, CC_SIDE)
-    cz_x = router.trunks["cz"]
-    sheet.rect("met3", cz_x - 0.2, cc_y, cc_x, cc_y + 2.0)
-    sheet.via2(cz_x - 0.2, cc_y + 0.8, cz_x + 0.2, cc_y + 1.2)
-    router.climb("cz", cc_y + 1.2)
-    ea_x = router.trunks["ea_out"]
-    top_y = cc_y + CC_SIDE - 4.0
-    sheet.rect("met4", ea_x - 0.25, top_y, cc_x + 1.0, top_y + 2.0)
-    sheet.via3(ea_x - 0.25, top_y + 0.75, ea_x + 0.25, top_y + 1.25)
-    sheet.via2(ea_x - 0.2, top_y + 0.8, ea_x + 0.2, top_y + 1.2)
-    router.climb("ea_out", top_y + 1.2)
-
-    # na's filter above Cc, bottom plate on vss
-    cna_x, cna_y = cc_x, cc_y + CC_SIDE + 4.0
-    mim(sheet, cna_x, cna_y, CNA_SIDE)
-    vss_x = router.trunks["vss"]
-    sheet.rect("met3", vss_x - 0.2, cna_y, cna_x, cna_y + 2.0)
-    sheet.via2(vss_x - 0.2, cna_y + 0.8, vss_x + 0.2, cna_y + 1.2)
-    router.climb("vss", cna_y + 1.2)
-    na_x = router.trunks["na"]
-    na_y = cna_y + CNA_SIDE - 4.0
-    sheet.rect("met4", na_x - 0.25, na_y, cna_x + 1.0, na_y + 2.0)
-    sheet.via3(na_x - 0.25, na_y + 0.75, na_x + 0.25, na_y + 1.25)
-    sheet.via2(na_x - 0.2, na_y + 0.8, na_x + 0.2, na_y + 1.2)
-    router.climb("na", na_y + 1.2)
+    wired_mim(sheet, router, cc_x, cc_y, CC_SIDE, "cz", "ea_out")
+    wired_mim(sheet, router, cc_x, cc_y + CC_SIDE + 4.0, CNA_SIDE, "vss", "na")
 
     ports = router.finish()
     return sheet, ports

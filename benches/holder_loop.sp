@@ -12,7 +12,7 @@ Xbody vbias vin vout vss vref vlogic rst_n mode_pass mode_sense tpin fb fb copy_
 .nodeset v(xdut.fb)=0.6
 
 * The soft start rests at vbias in regulation. Without that guess one 30 mA sample at
-* ss_cold settled with ss at 2.2 V and the output at 1.41 V, through all three tries.
+* ss_cold settled with ss at 2.2 V and the output at 1.41 V, through all its tries.
 .nodeset v(xdut.xbody.ss)={vdd}
 
 .param iload=1m

@@ -6,15 +6,14 @@ PARQ rejection of Vin at 1 mA
 Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 .nodeset v(xdut.fb)=0.6
 
-* The soft start rests at vbias in regulation. Without that guess one 30 mA sample at
-* ss_cold settled with ss at 2.2 V and the output at 1.41 V, through all three tries.
+* The soft start rests at vbias in regulation. Without that guess one 30 mA sample of
+* the loop bench at ss_cold settled with ss at 2.2 V and the output at 1.41 V.
 .nodeset v(xdut.xbody.ss)={vdd}
 
 .param vin_ac=1
 
 Iload vout 0 dc 1m
 
-* the operating point first: a bare .ac did not converge where op then ac does
 .control
 * ac finds an operating point of its own, and keepopinfo keeps it, so the point
 * that the rows judge is the one the sweep used. That point can land on a false

@@ -65,7 +65,6 @@ def mim(sheet, x, y, side):
     sheet.contacts(x + 0.4, y + 0.4, x + side - 0.4, y + side - 0.4, "via3", 0.2, 1.0)
 
 
-
 def wired_mim(sheet, router, x, y, side, bottom, top):
     """A MIM with its bottom plate taken left to its trunk in met3 at the bottom edge, and
     its top plate in met4 near the top edge."""
@@ -80,6 +79,7 @@ def wired_mim(sheet, router, x, y, side, bottom, top):
     sheet.via3(top_x - 0.25, top_y + 0.75, top_x + 0.25, top_y + 1.25)
     sheet.via2(top_x - 0.2, top_y + 0.8, top_x + 0.2, top_y + 1.2)
     router.climb(top, top_y + 1.2)
+
 
 def covd(sheet, router, tracks, x, y):
     """The detector's 0.25 pF, top plate on ovd and bottom plate on vss, reached from

@@ -17,7 +17,7 @@ BENCHES := function iq dropout load_step loop holder_loop accuracy psrr sense \
 	startup_bias_first startup_vin_first bias_startup ratios pass_on vlogic_late \
 	vin_absent collapse model logic logic_reset
 
-.PHONY: all rtl layout layout-png datasheet-plots bench signoff crossings flow test unit check-args pass-netlist $(BENCHES) clean
+.PHONY: all rtl layout extracted layout-png datasheet-plots bench signoff crossings flow test unit check-args pass-netlist $(BENCHES) clean
 
 all: rtl
 	$(MAKE) bench BENCH=function CORNER=$(CORNER) KIT=$(KIT)
@@ -40,6 +40,13 @@ layout: build/gds/parq_core.gds
 build/gds/parq_core.gds: $(LAYOUT_SCRIPTS)
 	$(PYTHON_EXE) layout/parq_core.py
 
+# Magic's netlist of the core with its parallel fingers merged, which the sign-off simulates
+extracted: build/extracted/parq_core_merged.spice
+
+build/extracted/parq_core_merged.spice: build/gds/parq_core.gds layout/merge_fingers.py
+	signoff extract signoff/core.toml parq_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/parq_core.spice $@
+
 # the picture of the core in doc/
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py
@@ -49,7 +56,7 @@ datasheet-plots:
 	$(PYTHON_EXE) doc/plot_datasheet.py build/signoff/parq
 
 # one bench at one corner, while designing
-bench: check-args rtl layout
+bench: check-args rtl extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 $(BENCHES):
@@ -65,11 +72,11 @@ block-%: rtl
 pass-netlist:
 	$(PYTHON) spice/gen_pass.py
 
-signoff: check-args rtl layout
+signoff: check-args rtl extracted
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the corner crossings, run once by hand and kept out of CI
-crossings: rtl layout
+crossings: rtl extracted
 	signoff run crossings/parq_crossings.toml
 
 # the controller through the stock OpenROAD flow, in build/flow

@@ -24,7 +24,10 @@ Iload vout 0 dc 0 pwl(0 0 3.1m 0 3.11m 30m)
 Resr vout vout_esr 5m
 Cout vout_esr 0 1u
 
-.tran 1u 4.7m uic
+* Steps are held to 5 us. The no-load points still creep after the power-up and the
+* Vbias steps, and with 10 us steps they moved by up to 0.13 mV.
+.save v(vout)
+.tran 1u 4.7m 0 5u uic
 .meas tran point_1 find v(vout) at=1.6m
 .meas tran point_2 find v(vout) at=2.1m
 .meas tran point_3 find v(vout) at=2.6m

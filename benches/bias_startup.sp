@@ -42,7 +42,8 @@ xload_slow3 rail_slow nb_slow pb_slow 0 gate_load
 xload_slow4 rail_slow nb_slow pb_slow 0 gate_load
 
 * settled unit currents 1 ms after the slow ramp ends
-.tran 1u 6m
+.save i(vprobe_fast) i(vprobe_slow)
+.tran 1u 6m 0 20u
 .meas tran ifast avg i(vprobe_fast) from=5.9m to=6m
 .meas tran islow avg i(vprobe_slow) from=5.9m to=6m
 .meas tran iref_na param='1e9*min(-ifast, -islow)'

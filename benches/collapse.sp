@@ -22,8 +22,11 @@ Resr vout vout_esr 5m
 Cout vout_esr 0 1u
 Rload vout 0 {1.2/max(iload,1n)}
 
-.tran 0.1u 300u
+* Steps are held to 0.2 us, since the gate's peak comes 0.7 us into the fall.
+* With 0.5 us steps it read 0.6 mV lower at ss_cold.
+.tran 0.1u 300u 0 0.2u
 .meas tran vout_op_v find v(vout) at=0
+.meas tran vout_op_error_pct param='abs(vout_op_v/(2*vref)-1)*100'
 .meas tran gate_vin_max_v max par('v(xdut.xbody.gate)-v(xdut.xbody.vin_c)') from=90u to=300u
 .meas tran vout_vin_max_v max par('v(xdut.xbody.vout_c)-v(xdut.xbody.vin_c)') from=90u to=300u
 .meas tran ibias_peak_ma max par('-1e3*i(Vbias_src)') from=90u to=300u

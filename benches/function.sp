@@ -38,7 +38,10 @@ Rtpin tpin vbias 100
 Iload vout 0 dc 0 pwl(0 0 1.5m 0 1.501m 10u 2m 10u 2.001m 30m 2.05m 30m 2.0501m 30.1m
 + 2.5m 30.1m 2.501m 1m 3m 1m 3.001m 0)
 
-.tran 0.5u 3.5m uic
+* Steps are held to 2 us. The no-load point at 3.45 ms is still settling, and with
+* 5 us steps it moved by 0.14 mV.
+.save v(vout) v(xdut.xbody.pass_on)
+.tran 0.5u 3.5m 0 2u uic
 .meas tran vout_1 find v(vout) at=1.45m
 .meas tran vout_2 find v(vout) at=1.95m
 .meas tran vout_3 find v(vout) at=2.45m

@@ -10,7 +10,10 @@ Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 Iload vout 0 dc 10u pwl(0 10u 100u 10u 101u 30m 150u 30m 150.1u 30.1m 300u 30.1m 301u 10u 350u 10u 350.1u 110u
 + 500u 110u 500.1u 10u)
 
+.save v(vout)
 .tran 0.1u 1.3m
+.meas tran vout_op_v find v(vout) at=0
+.meas tran vout_op_error_pct param='abs(vout_op_v/1.2-1)*100'
 .meas tran vout_pre find v(vout) at=99u
 .meas tran vout_min min v(vout) from=100u to=150u
 .meas tran undershoot_mv param='(vout_pre-vout_min)*1e3'

@@ -11,7 +11,9 @@ Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 * all nodes start from zero; the second rail follows the first by 1 ms
 * a resistive load, since a current sink would pull the unpowered output below ground
 Rload vout 0 {1.2/max(iload,1n)}
-.tran 0.5u 3.21m uic
+
+* Steps are held to 5 us. With 10 us steps the overshoot moved by 0.23 mV.
+.tran 0.5u 3.21m 0 5u uic
 .meas tran vgs_max_v max par('v(xdut.xbody.gate)-v(xdut.xbody.vout_c)') from=0 to=3.21m
 .meas tran vout_peak max v(vout) from=1.11m to=3.21m
 .meas tran overshoot_mv param='(vout_peak-2*vref)*1e3'

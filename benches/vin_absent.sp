@@ -8,7 +8,8 @@ Xdut vbias vin vout 0 vref vlogic rst_n mode_pass mode_sense tpin parq
 * vbias ramps from zero and vin never arrives
 .param bias_from=0 bias_t0=10u bias_tr=100u vin_from=0 vin_t0=1 vin_tr=100u
 
-.tran 1u 1.6m uic
+.save v(vout) v(xdut.xbody.hold) i(Vbias_src)
+.tran 1u 1.6m 0 20u uic
 .meas tran ibias_avg avg i(Vbias_src) from=1.1m to=1.6m
 .meas tran ibias_ua param='-ibias_avg*1e6'
 .meas tran vout_max_v max v(vout) from=0 to=1.6m

@@ -19,7 +19,10 @@ Rdata tm_data 0 100
 Rtpin tpin vbias 100
 Rload vout 0 1.2k
 
-.tran 0.5u 2m uic
+* Steps are held to 5 us. The glitch on the mode lines while vbias ramps is then
+* sampled more coarsely, and its peak reads 0.6 mV lower than with 0.5 us steps.
+.save v(vout) v(xdut.xbody.pass_on) v(xdut.xbody.sense_on)
+.tran 0.5u 2m 0 5u uic
 .meas tran pass_max max v(xdut.xbody.pass_on) from=0 to=2m
 .meas tran sense_max max v(xdut.xbody.sense_on) from=0 to=2m
 .meas tran mode_max_v param='max(pass_max,sense_max)'

@@ -363,3 +363,47 @@ holder_loop and dropout benches landed on the divider's false branch (fb at -1.2
 voided the run. Magic's own netlist found the regulated point in every one of those cases
 (`signoff sim` of holder_loop and loop at ss_cold, 30 mA, on both netlists), so signoff
 simulates Magic's netlist and the runs take about four times as long as on the schematic.
+
+## CI time
+
+**Merged fingers, this time on the regulated branch.** With the four operating-point tries
+and the nodesets on the divider's taps that the benches now have, the netlist with merged
+fingers (layout/merge_fingers.py: the pass array's 400 fingers and the pull-down's 20 as
+one kit instance each, with mult and m, and the 64 shorted dummies dropped) finds the
+regulated point in the loop, holder_loop and dropout benches at ss_cold and 30 mA, where
+the first attempt had failed. It gives Magic's netlist's figures to the last printed digit
+(42.6 degrees at ss_cold, 30 uA, 3.3 uF, 5 mOhm; 66.99 degrees for the holder; 75.08 mV of
+dropout; 69.40 mV of undershoot at tt; `signoff sim` of each bench on both netlists). A loop
+run takes about 1.4 s of CPU instead of 5, and a power-up transient about a third of its
+time, so the sign-off simulates the merged netlist. signoff checks it against the schematic
+and against Magic's capacitance in every run.
+
+**Time steps of the transient benches.** ngspice limits its step to the smaller of tstep and
+a fiftieth of the span, so the decks stepped at 0.5 or 1 us through milliseconds of settled
+output. Each deck now gives its own largest step, chosen so that its figures move by less
+than the step error of the old deck against a finer run: 5 us for the accuracy, Vbias-first
+start-up and vlogic_late benches, 20 us for the quiescent-current, Vin-absent, bias start-up
+and ratios benches, 2 us for the function and sense benches, 1 us for the Vin-first start-up,
+and 0.2 us for the collapse. Two benches cannot go further. While Vbias is still absent in
+the Vin-first start-up, vout drifts on leakage along a path that depends on the step (the
+sense drain's peak moved 3 mV with 2 us steps at ss_cold). The load step's figures depend on
+the step even at 0.1 us: undershoot 69.82, 69.40 and 68.91 mV and release error 4.96, 5.02
+and 5.20 mV at 0.05, 0.1 and 0.2 us (tt), so that deck keeps 0.1 us.
+
+**Operating-point starts.** The sense, ratios and pass-on benches start from an operating
+point with the benches' first guesses, tried four ways as the loop bench does, and print its
+output as a row. sense and ratios powered up and waited 3 ms for the soft start's charge to
+leave cz, and pass_on swept Vin in a DC sweep that fell back to gmin stepping at every point.
+pass_on now ramps Vin from 1.5 to 1.95 V in 5 ms from an operating point at no load and at
+1 mA. Its peak sits at the 1.5 V end, which is an operating point, because the gate lags a
+falling ramp by about a millivolt.
+
+**The accuracy bench reads an output that is still settling.** An operating-point start
+would have halved its run, but its no-load points then read 1 to 3.5 mV lower than after the
+power-up (vout_high 1.2253 against 1.2269 V at tt, three samples). After the power-up the
+no-load output keeps falling for more than 20 ms (the highest of three mismatch samples at
+tt, held at the first point's supplies, fell from 1.2143 to 1.2110 V), and within the last fifth of each no-load window it still moves 0.1 to
+1.1 mV. The 30 mA points are settled. The bench keeps its power-up, so vout_high stays on the
+pessimistic side of the settled value, and the slow no-load settling belongs to the
+amplifier's slew limit at light load that the open rows release_recovery and probe_ringing
+already show.

@@ -7,12 +7,19 @@ import numpy
 
 # sweep settings shared with the decks
 TAIL_STEPS = [0.0, 3e-6]
+OUTPUT_TAILS = [0.0, 30e-9, 300e-9]
 RZ_STEPS = [0.0, 0.05e-6, 0.5e-6, 2e-6]
+REST_STEPS = [0.0, 2e-9, 5e-9, 15e-9, 50e-9, 150e-9, 0.5e-6, 2e-6]
 CZ_SMALL = 20e-9
 CZ_LARGE = 2e-6
 STEP_AT_US = 100
 STEP_WINDOW_US = 50
-ADAPT_LOADS = [10e-6, 100e-6, 1e-3, 3e-3, 10e-3, 30e-3]
+ADAPT_LOADS = list(numpy.logspace(math.log10(3e-6), math.log10(30e-3), 13))
+ADAPT_REFERENCE = 1e-6
+VIN_TOP = 1.95
+LINE_STEP = 0.15
+TRIODE_DRIVE = 1.0
+LINE_WEIGHT = 10.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -117,66 +124,108 @@ def softplus_squared(x):
     return numpy.logaddexp(0.0, x) ** 2
 
 
-def ekv_current(specific, threshold, slope, ut, vgs, vds):
-    pinch = (vgs - threshold) / slope
-    return specific * (softplus_squared(pinch / (2 * ut)) - softplus_squared((pinch - vds) / (2 * ut)))
+def pass_law(law, ut, vgs, vds):
+    """The model's pass law without its series resistance: EKV, DIBL in forward conduction
+    and mobility reduction, as parq_model.sv writes it."""
+    specific, threshold, slope, theta, dibl = law
+    pinch = (vgs - threshold + dibl * numpy.maximum(vds, 0.0)) / slope
+    forward = numpy.logaddexp(0.0, pinch / (2 * ut))
+    return (specific * (forward ** 2 - softplus_squared((pinch - vds) / (2 * ut)))
+            / (1 + theta * 2 * slope * ut * forward))
+
+
+def pass_current(law, series, ut, vgs, vds):
+    """Forward current with the series resistance, bisected between zero and the current without it."""
+    vgs, vds = numpy.broadcast_arrays(numpy.asarray(vgs, dtype=float), numpy.asarray(vds, dtype=float))
+    low = numpy.zeros(vds.shape)
+    high = numpy.maximum(pass_law(law, ut, vgs, vds), 0.0)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        above = middle > pass_law(law, ut, vgs, vds - middle * series)
+        high = numpy.where(above, middle, high)
+        low = numpy.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
+def line_vin(vin):
+    """The second vin of the follower sweep, 0.15 V from the corner's inside the range."""
+    return vin + LINE_STEP if vin + LINE_STEP <= VIN_TOP + 1e-9 else vin - LINE_STEP
 
 
 # Block fits
 
 
-def fit_pass(folder, vin, ut):
-    _, (gate, current) = read_columns(folder / "follower_free.txt", 2)
-    # The clamp's bias unit also flows into vin, so currents under 1 uA are left out.
-    keep = (current > 1e-6) & (current < 40e-3)
+def pass_points(folder, name, vin=None):
+    """Gate drive, Vds and pass current of one sweep with vout at 1.2 V. A follower sweep
+    runs at one vin, a triode sweep has vin as its scale."""
+    scale, (gate, current) = read_columns(folder / name, 2)
+    vds = numpy.full(len(scale), vin - 1.2) if vin is not None else scale - 1.2
+    if vin is not None:
+        # The clamp's bias unit also flows into vin, so currents under 1 uA are left out.
+        keep = (current > 1e-6) & (current < 40e-3)
+    else:
+        keep = (vds >= 5e-3) & (current > 1e-4) & (current < 60e-3)
     if keep.sum() < 10:
-        raise FitError("the pass sweep holds too few points between 1 uA and 40 mA")
-    vgs, measured = gate[keep] - 1.2, current[keep]
-    vds = vin - 1.2
+        raise FitError(f"{name} holds too few points in the pass law's range")
+    return gate[keep] - 1.2, vds[keep], current[keep]
+
+
+def fit_pass(folder, vin, line_vin, ut):
+    """Pass law and series resistance from the follower sweep, the triode sweeps at two gate
+    drives, and the output conductance from the follower sweeps at two values of vin, held
+    as their ratio at each gate so that the law's own misfit does not hide it."""
+    free = pass_points(folder, "follower_free.txt", vin)
+    line = pass_points(folder, "follower_line.txt", line_vin)
+    triode = [pass_points(folder, "triode_clamp.txt"), pass_points(folder, "triode_drive.txt")]
+    vgs, vds, measured = (numpy.concatenate(parts) for parts in zip(free, *triode))
+    inside = (line[0] >= free[0].min()) & (line[0] <= free[0].max())
+    if inside.sum() < 10:
+        raise FitError("the two follower sweeps share too few gate drives")
+    line_vgs, line_vds, line_current = (part[inside] for part in line)
+    order = numpy.argsort(free[0])
+    free_current = numpy.exp(numpy.interp(line_vgs, free[0][order], numpy.log(free[2][order])))
+    measured_ratio = numpy.log(line_current / free_current)
+
+    def unpack(p):
+        return (math.exp(p[0]), p[1], p[2], p[3] ** 2, p[4] ** 2), p[5] ** 2
 
     def residual(p):
-        model = ekv_current(math.exp(p[0]), p[1], p[2], ut, vgs, vds)
-        return numpy.log(numpy.maximum(model, 1e-30)) - numpy.log(measured)
+        law, series = unpack(p)
+        with numpy.errstate(all="ignore"):
+            model = pass_current(law, series, ut, vgs, vds)
+            ratio = (numpy.log(pass_current(law, series, ut, line_vgs, line_vds))
+                     - numpy.log(pass_current(law, series, ut, line_vgs, numpy.full(line_vgs.size, vin - 1.2))))
+        return numpy.concatenate([numpy.log(numpy.maximum(model, 1e-30)) - numpy.log(measured),
+                                  LINE_WEIGHT * (ratio - measured_ratio)])
 
-    (log_specific, threshold, slope), _ = levenberg(residual, [math.log(1e-3), 0.4, 1.3])
-    worst = float(numpy.max(numpy.abs(residual([log_specific, threshold, slope]))))
-    if worst > 0.5:
-        raise FitError(f"the pass law misses the pass sweep by {100 * (math.exp(worst) - 1):.0f}%")
-    return math.exp(log_specific), threshold, slope
+    # the plain EKV law on the follower sweep, then every term on all the sweeps
+    def plain(p):
+        return residual([p[0], p[1], p[2], 0.0, 0.0, 0.0])[:free[0].size]
 
-
-def fit_dropout(folder, specific, threshold, slope, ut):
-    vin_points, (gate, current) = read_columns(folder / "dropout.txt", 2)
-    vds = vin_points - 1.2
-    keep = (vds > 0.02) & (vds < 0.3)
-    if keep.sum() < 5:
-        raise FitError("the dropout sweep holds too few points")
-    vgs, vds, measured = gate[keep] - 1.2, vds[keep], current[keep]
-
-    def cost(series):
-        model = numpy.empty_like(measured)
-        for index, (gs, ds) in enumerate(zip(vgs, vds)):
-            value = measured[index]
-            for _ in range(30):
-                value = ekv_current(specific, threshold, slope, ut, gs, ds - value * series)
-            model[index] = value
-        return float(numpy.sum((model / measured - 1) ** 2))
-
-    low, high = 0.0, 20.0
-    for _ in range(60):
-        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
-        if cost(first) < cost(second):
-            high = second
-        else:
-            low = first
-    return 0.5 * (low + high)
+    start, _ = levenberg(plain, [math.log(1e-3), 0.4, 1.3])
+    p, _ = levenberg(residual, [start[0], start[1], start[2], 0.3, 0.15, 0.5])
+    errors = residual(p)
+    law_worst = float(numpy.max(numpy.abs(errors[:vgs.size])))
+    line_worst = float(numpy.max(numpy.abs(errors[vgs.size:]))) / LINE_WEIGHT
+    if not math.isfinite(law_worst) or law_worst > 0.25:
+        part = "follower" if int(numpy.argmax(numpy.abs(errors[:vgs.size]))) < free[0].size else "triode"
+        raise FitError(f"the pass law misses a {part} sweep by {100 * (math.exp(law_worst) - 1):.0f}%")
+    if not math.isfinite(line_worst) or line_worst > 0.05:
+        raise FitError(f"the pass law misses the current's rise with vin by {100 * line_worst:.0f}%")
+    (specific, threshold, slope, theta, dibl), series = unpack(p)
+    return {"pass_is": specific, "pass_vth": threshold, "pass_n": slope, "pass_theta": theta,
+            "pass_dibl": dibl, "pass_rs": series}
 
 
 def fit_follower(folder, sink_fixed):
     ea, (gate_free, current_free) = read_columns(folder / "follower_free.txt", 2)
     ea_sink, (gate_sink, _) = read_columns(folder / "follower_sink.txt", 2)
-    # gate range of regulation, from no load to 30 mA
-    keep = (current_free > 1e-7) & (current_free < 40e-3)
+    # Gate range of regulation, from no load to 30 mA, where the gate follows ea_out. Hot,
+    # the lowest sweep points leave the gate held above its follower, which is then off.
+    follows = numpy.gradient(gate_free, ea) > 0.5
+    keep = (current_free > 1e-7) & (current_free < 40e-3) & follows
+    if keep.sum() < 10:
+        raise FitError("the follower sweep holds too few points where the gate follows ea_out")
     gate = gate_free[keep]
     drop = ea[keep] - gate
     body, offset = numpy.polyfit(gate - 1.2, drop, 1)
@@ -218,12 +267,40 @@ def fit_pair(folder, vref, index):
     return tail, tail / gm, error, current
 
 
+def fit_pair_widening(tail, linear, tail_heavy, linear_heavy):
+    """The specific current of the pair, from how far its linear range widens with more tail:
+    range ** 2 grows as 1 + tail / ispec."""
+    ratio = (linear_heavy / linear) ** 2
+    if not ratio > 1.01:
+        raise FitError(f"the pair's linear range widens by only {100 * (math.sqrt(ratio) - 1):.1f}% with more tail")
+    specific = (tail_heavy - tail * ratio) / (ratio - 1)
+    if not specific > 0:
+        raise FitError("the pair's linear range widens faster than its tail current")
+    return specific
+
+
 def fit_output(folder, tail):
-    ea, (current,) = read_columns(folder / "output.txt", 1)
-    gradient, intercept = numpy.polyfit(ea, current, 1)
-    if gradient >= 0:
-        raise FitError("the amplifier's output conductance is not positive")
-    return tail / -gradient, -intercept / gradient
+    """Output conductance and balance point at each extra tail current: the conductance at
+    the fixed tail as tail / ea_va, its growth as a power of the tail, and the balance
+    point's fall per e-fold of tail."""
+    conductances, balances = [], []
+    for index in range(len(OUTPUT_TAILS)):
+        ea, (current,) = read_columns(folder / f"output_{index}.txt", 1)
+        gradient, intercept = numpy.polyfit(ea, current, 1)
+        if gradient >= 0:
+            raise FitError("the amplifier's output conductance is not positive")
+        conductances.append(-gradient)
+        balances.append(-intercept / gradient)
+    folds = numpy.log((tail + numpy.array(OUTPUT_TAILS)) / tail)
+    grown = numpy.log(numpy.array(conductances) / conductances[0])
+    moved = numpy.array(balances) - balances[0]
+    exponent = float(folds[1:] @ grown[1:] / (folds[1:] @ folds[1:]))
+    shift = float(folds[1:] @ moved[1:] / (folds[1:] @ folds[1:]))
+    if float(numpy.max(numpy.abs(grown - exponent * folds))) > 0.1:
+        raise FitError("the amplifier's output conductance does not grow as a power of its tail")
+    if float(numpy.max(numpy.abs(moved - shift * folds))) > 0.03:
+        raise FitError("the amplifier's balance point does not move as a logarithm of its tail")
+    return tail / conductances[0], balances[0], exponent, shift
 
 
 def output_admittance(params, omega):
@@ -307,6 +384,44 @@ def fit_rz(folder, controls, resistances):
     return dict(zip(("rz_is_p", "rz_is_n", "rz_vlin", "rz_q", "rz_fixed"), numpy.exp(params)))
 
 
+def fit_rz_rest(log, fixed):
+    """cz's rest point against the e-folds x of the Rz control current over its fixed part,
+    as shift x + curve x ** 2."""
+    rests = numpy.array([figure(log, f"cz_rest_{index}") for index in range(len(REST_STEPS))])
+    folds = numpy.log((fixed + numpy.array(REST_STEPS)) / fixed)
+    moved = rests - rests[0]
+    design = numpy.vstack([folds, folds ** 2]).T
+    (shift, curve), *_ = numpy.linalg.lstsq(design, moved, rcond=None)
+    worst = float(numpy.max(numpy.abs(design @ [shift, curve] - moved)))
+    if not math.isfinite(worst) or worst > 0.05 * float(numpy.max(numpy.abs(moved))):
+        raise FitError(f"cz's rest point misses its law in the Rz control by {1e3 * worst:.0f} mV")
+    return float(shift), float(curve)
+
+
+def fit_rz_lag(folder, fixed):
+    """Charge of the replica's gate line na per unit of its current: its lag is this over the
+    control current. The line carries the mirrored control only once some flows, so the step
+    with none is left out."""
+    lags = []
+    for index, control in enumerate(REST_STEPS):
+        if control <= 0:
+            continue
+        frequency, impedance = read_columns(folder / f"na_{index}.txt", 1, complex_values=True)
+        magnitude = numpy.abs(impedance)
+        corner = 10 ** crossing(numpy.log10(frequency), magnitude, magnitude[0] / math.sqrt(2))
+        lags.append((fixed + control) / (2 * math.pi * corner))
+    lag = float(numpy.median(lags))
+    if max(lags) / lag > 2 or lag / min(lags) > 2:
+        raise FitError(f"na's lag times its current spreads from {min(lags):.3g} to {max(lags):.3g}")
+    return lag
+
+
+def adapt_law(copy, gain, exponent, knee, power):
+    """The adaptive share of the copy current: a power law near the reference current,
+    compressed further past the knee."""
+    return gain * ADAPT_REFERENCE * (copy / ADAPT_REFERENCE) ** exponent / (1 + copy / knee) ** power
+
+
 def fit_adapt(folder):
     _, (passed, copy, tail, drive, rz, tpin) = read_columns(folder / "adapt.txt", 6)
     copy, tail, drive, rz, tpin = (numpy.abs(values) for values in (copy, tail, drive, rz, tpin))
@@ -316,20 +431,20 @@ def fit_adapt(folder):
     copies = numpy.array([at[load][0] for load in ADAPT_LOADS])
     tails = numpy.array([at[load][1] for load in ADAPT_LOADS])
 
-    def spread(knee):
-        shape = copies / (1 + copies / knee)
-        gain = math.exp(numpy.mean(numpy.log(tails / shape)))
-        return float(numpy.sum(numpy.log(gain * shape / tails) ** 2)), gain
+    def residual(p):
+        return numpy.log(adapt_law(copies, math.exp(p[0]), p[1], math.exp(p[2]), p[3])) - numpy.log(tails)
 
-    knees = numpy.exp(numpy.linspace(math.log(1e-7), math.log(1e-2), 400))
-    knee = min(knees, key=lambda value: spread(value)[0])
-    gain = spread(knee)[1]
-    heavy = [load for load in ADAPT_LOADS if load >= 100e-6]
-    drive_share = float(numpy.median([at[load][2] / at[load][1] for load in heavy]))
-    rz_share = float(numpy.median([at[load][3] / at[load][1] for load in heavy]))
-    sense_low = at[1e-3][4] / 1e-3
-    sense_high = at[30e-3][4] / 30e-3
-    return copy_ratio, gain, float(knee), drive_share, rz_share, sense_low, sense_high
+    with numpy.errstate(all="ignore"):
+        p, _ = levenberg(residual, [math.log(float(tails[0] / copies[0])), 1.0, math.log(1e-5), 0.5])
+    worst = float(numpy.max(numpy.abs(residual(p))))
+    if not math.isfinite(worst) or worst > 0.05:
+        raise FitError(f"the adaptive law misses the tail current by {100 * (math.exp(worst) - 1):.0f}%")
+    drive_share = float(numpy.median([at[load][2] / at[load][1] for load in ADAPT_LOADS]))
+    rz_share = float(numpy.median([at[load][3] / at[load][1] for load in ADAPT_LOADS]))
+    sense_low = interpolate(passed, tpin, 1e-3) / 1e-3
+    sense_high = interpolate(passed, tpin, 30e-3) / 30e-3
+    law = {"tail_gain": math.exp(p[0]), "adapt_exponent": p[1], "adapt_knee": math.exp(p[2]), "adapt_power": p[3]}
+    return copy_ratio, law, drive_share, rz_share, sense_low, sense_high
 
 
 def fit_divider(folder, ratio, total):
@@ -356,9 +471,8 @@ def fit_all(folder, logs, corner, ut, rails):
     vdd, vin, vref = corner["vdd"], corner["vin"], corner["vref"]
     params = {"ut": ut}
 
-    specific, threshold, slope = fit_pass(folder, vin, ut)
-    params.update(pass_is=specific, pass_vth=threshold, pass_n=slope)
-    params["pass_rs"] = fit_dropout(folder, specific, threshold, slope, ut) + rails
+    params.update(fit_pass(folder, vin, line_vin(vin), ut))
+    params["pass_rs"] += rails
 
     sink_fixed = figure(logs["drive"], "sink_current")
     total_gate = figure(logs["drive"], "gate_total")
@@ -368,13 +482,14 @@ def fit_all(folder, logs, corner, ut, rails):
     if params["pass_cgd"] <= 0:
         raise FitError("the gate's capacitance to vout exceeds its total")
 
-    copy_ratio, gain, knee, drive_share, rz_share, sense_low, sense_high = fit_adapt(folder)
+    copy_ratio, law, drive_share, rz_share, sense_low, sense_high = fit_adapt(folder)
     params.update(copy_ratio=copy_ratio, sense_ratio_low=sense_low, sense_ratio_high=sense_high)
 
     tail, linear, error, current = fit_pair(folder, vref, 0)
     tail_heavy, linear_heavy, _, _ = fit_pair(folder, vref, 1)
     params["tail_fixed"] = tail
-    params.update(tail_gain=gain, adapt_knee=knee, drv_share=drive_share, rz_share=rz_share)
+    params.update(law)
+    params.update(drv_share=drive_share, rz_share=rz_share)
     boosted = -float(current[numpy.argmax(error)])
     boost = boosted - tail
     if boost <= 0:
@@ -383,12 +498,8 @@ def fit_all(folder, logs, corner, ut, rails):
     params["boost_current"] = boost
     params["boost_threshold"] = crossing(error[positive], -current[positive], tail + boost / 2)
     params["ea_vlin"] = linear
-    ratio = (linear_heavy / linear) ** 2
-    extra = tail_heavy - tail
-    params["ea_ispec"] = (extra - tail * (ratio - 1)) / (ratio - 1) if ratio > 1.01 else 1.0
-    if params["ea_ispec"] <= 0:
-        params["ea_ispec"] = 1.0
-    params["ea_va"], params["ea_vbal"] = fit_output(folder, tail)
+    params["ea_ispec"] = fit_pair_widening(tail, linear, tail_heavy, linear_heavy)
+    params["ea_va"], params["ea_vbal"], params["ea_go_exponent"], params["ea_vbal_shift"] = fit_output(folder, tail)
     params["ea_headroom"] = vdd - figure(logs["amplifier"], "ea_top")
 
     resistances = []
@@ -398,6 +509,8 @@ def fit_all(folder, logs, corner, ut, rails):
         if index == 0:
             params.update(ea_cap=ea_cap, cc=cc, cz_cap=cz_cap)
     params.update(fit_rz(folder, RZ_STEPS, resistances))
+    params["rz_shift"], params["rz_curve"] = fit_rz_rest(logs["amplifier"], params["rz_fixed"])
+    params["rz_lag"] = fit_rz_lag(folder, params["rz_fixed"])
 
     params["sink_fixed"] = sink_fixed
     params["drv_vgs"], params["drv_slope"], params["drv_body"] = fit_follower(folder, sink_fixed)

@@ -1,11 +1,18 @@
 #!/usr/bin/env python3
-"""Fit the real-number model at one corner and compare it with the transistors."""
+"""Fit the real-number model at one corner and compare it with the transistors.
 
+With the argument `fit` it only writes the parameter file, for the logic bench.
+"""
+
+import contextlib
+import io
+import math
 import os
 import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,8 +20,23 @@ import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
+BENCHES = ROOT / "benches"
 CONTROLLER = ROOT / "rtl" / "parq_tmc.sv"
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
+REGULATED_PCT = 2.5
+
+sys.path.insert(0, str(BENCHES))
+import pm  # noqa: E402
+
+# Worst phase margin of the transistors over the locked 165-case grid at each corner, as
+# (load, Cout, ESR), from `signoff run signoff/parq.toml` of 25 December 2026 on commit
+# 28cd0e7 with the lock's 165-case grid. Rerun that sign-off and retype them when the
+# loop changes.
+WORST_LOOP_CASES = {
+    "tt": (30e-6, 2.2e-6, 0.005),
+    "ss_cold": (30e-6, 3.3e-6, 0.005),
+    "ff_hot": (30e-6, 1e-6, 0.005),
+}
 
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
@@ -38,6 +60,7 @@ def environment():
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vin": float(os.environ["SIGNOFF_VIN"]),
+            "vlogic": float(os.environ["SIGNOFF_VLOGIC"]),
             "vref": float(os.environ["SIGNOFF_VREF"]),
         }
     except KeyError as missing:
@@ -46,6 +69,15 @@ def environment():
         if not corner[key].is_file():
             raise BenchError(f"{corner[key]} does not exist")
     return corner
+
+
+def dropout_vbias():
+    """Vbias of the dropout row in the locked limits."""
+    limits = tomllib.loads((ROOT / "signoff" / "parq.limits.toml").read_text())
+    for row in limits.get("spec", []):
+        if row.get("name") == "dropout" and "vdd" in row.get("at", {}):
+            return float(row["at"]["vdd"])
+    raise BenchError("signoff/parq.limits.toml has no dropout row with a Vbias")
 
 
 # Decks
@@ -81,10 +113,10 @@ def standard_buffer(netlist):
     return found.group(0) + "\n"
 
 
-def cz_node(netlist):
-    """The zero node of the core, flat in an extraction and nested in a schematic."""
+def amplifier_node(netlist, name):
+    """A node of the amplifier inside the core, flat in an extraction and nested in a schematic."""
     text = netlist.read_text()
-    return "xcore.xea_cz" if re.search(r"\bxea_cz\b", text) else "xcore.xea.cz"
+    return f"xcore.xea_{name}" if re.search(rf"\bxea_{name}\b", text) else f"xcore.xea.{name}"
 
 
 def deck(corner, title, body, control):
@@ -102,6 +134,36 @@ def deck(corner, title, body, control):
     ])
 
 
+def bench_deck(corner, name, params):
+    """benches/NAME.sp on this run's models and netlist, with the corner's and the given
+    parameters after the deck, where signoff sets them for a row."""
+    source = BENCHES / f"{name}.sp"
+    lines = source.read_text().splitlines()
+    text = [f"PARQ model bench: {lines[0]}"]
+    models = top = False
+    for line in lines[1:]:
+        words = line.split(None, 1)
+        keyword = words[0].lower() if words else ""
+        target = source.parent / words[1].strip().strip('"') if keyword == ".include" else None
+        if keyword == ".end":
+            break
+        if keyword == ".lib":
+            text.append(f'.include "{corner["header"]}"')
+            models = True
+        elif target is not None and target.name == "parq.sp":
+            text += [f'.include "{corner["netlist"]}"', standard_buffer(corner["netlist"]), top_subcircuits()]
+            top = True
+        elif target is not None:
+            text.append(f'.include "{target.resolve()}"')
+        else:
+            text.append(line)
+    if not (models and top):
+        raise BenchError(f"{source} does not load the kit's models and spice/parq.sp as a bench deck does")
+    values = {"vdd": corner["vdd"], "vin": corner["vin"], "vlogic": corner["vlogic"], "vref": corner["vref"]} | params
+    text += [f".param {key}={value:.9g}" for key, value in values.items()] + [".end", ""]
+    return "\n".join(text)
+
+
 CORE_SUPPLIES = """
 Vbias vbias 0 {vdd}
 Xbias vbias 0 nb pb parq_bias
@@ -113,9 +175,10 @@ Xcore vbias vin vout 0 vref fb ea_out gate nb pb tail_ad rz_ad copy_d sense_d pa
 """
 
 
-def follower_deck(corner):
-    """Pass law, follower, clamp and dropout, with ea_out forced and vout held."""
+def follower_deck(corner, triode_vbias):
+    """Pass law, follower and clamp, with ea_out forced and vout held."""
     vdd, vin = corner["vdd"], corner["vin"]
+    drive_gate = 1.2 + fit.TRIODE_DRIVE
     body = CORE_SUPPLIES + f"""
 Vin_src vin_s 0 {vin}
 Vpass vin_s vin 0
@@ -129,20 +192,30 @@ Isink gate 0 0
     control = f"""
 dc Vea 1.0 {vdd - 0.05:.4f} 0.02
 wrdata follower_free.txt v(gate) i(Vpass)
-meas dc ea_heavy find v(ea_out) when i(Vpass)=30m
-set ea_heavy_value = "$&ea_heavy"
+meas dc ea_drive when v(gate)={drive_gate:.4f}
+set ea_drive_value = "$&ea_drive"
 alter Isink dc = 3u
 dc Vea 1.0 {vdd - 0.05:.4f} 0.1
 wrdata follower_sink.txt v(gate) i(Vpass)
 alter Isink dc = 0
-alter Vea dc = $ea_heavy_value
-dc Vin_src 1.21 1.5 0.01
-wrdata dropout.txt v(gate) i(Vpass)
+alter Vin_src dc = {fit.line_vin(vin):.4f}
+dc Vea 1.0 {vdd - 0.05:.4f} 0.02
+wrdata follower_line.txt v(gate) i(Vpass)
 alter Vin_src dc = 1.2
 alter Vea dc = {vdd}
 op
 let clamp_gate = v(gate)
 echo clamp_gate = $&clamp_gate
+* triode at the dropout row's Vbias, with the gate at its clamp and at the set drive
+alter Vbias dc = {triode_vbias}
+alter Vonb dc = {triode_vbias}
+alter Vss dc = {triode_vbias}
+alter Vea dc = {triode_vbias}
+dc Vin_src 1.2 1.5 0.005
+wrdata triode_clamp.txt v(gate) i(Vpass)
+alter Vea dc = $ea_drive_value
+dc Vin_src 1.2 1.5 0.005
+wrdata triode_drive.txt v(gate) i(Vpass)
 """
     return deck(corner, "pass law and follower", body, control)
 
@@ -193,7 +266,8 @@ echo gate_to_out = $&gate_to_out
 def amplifier_deck(corner):
     """Input pair, output resistance, boost, Cc and the Rz law."""
     vdd, vref = corner["vdd"], corner["vref"]
-    cz = cz_node(corner["netlist"])
+    cz = amplifier_node(corner["netlist"], "cz")
+    na = amplifier_node(corner["netlist"], "na")
     body = CORE_SUPPLIES + f"""
 Vin vin 0 1.2
 Vcopy vin copy_d 0
@@ -201,7 +275,7 @@ Vsense vin sense_d 0
 Vout vout 0 1.2
 Vfb fb 0 {vref}
 Itail tail_ad 0 0
-Irz rz_ad 0 0
+Irz rz_ad 0 dc 0 ac 0
 * DC holds ea_out through the inductor, and the AC probe sees the amplifier alone
 Vea ea_s 0 2
 Rhold ea_s ea_h 1
@@ -216,17 +290,32 @@ Icz 0 {cz} dc 0
             f"dc Vfb {vref - 0.3:.4f} {vref + 0.1:.4f} 0.005",
             f"wrdata pair_{index}.txt i(Vea)",
         ]
-    lines += [
-        "alter Itail dc = 0",
-        f"dc Vea 1.4 {vdd - 0.3:.4f} 0.1",
-        "wrdata output.txt i(Vea)",
-    ]
+    for index, extra in enumerate(fit.OUTPUT_TAILS):
+        lines += [
+            f"alter Itail dc = {extra}",
+            f"dc Vea 1.4 {vdd - 0.3:.4f} 0.1",
+            f"wrdata output_{index}.txt i(Vea)",
+        ]
+    lines += ["alter Itail dc = 0"]
     for index, control in enumerate(fit.RZ_STEPS):
         lines += [
             f"alter Irz dc = {control}",
             "ac dec 10 1m 100meg",
             f"wrdata zout_{index}.txt v(ea_out)",
         ]
+
+    # the rest point of cz and the impedance of the replica's gate line na at each control
+    lines += ["alter Iprobe ac = 0", "alter Irz ac = 1"]
+    for index, control in enumerate(fit.REST_STEPS):
+        lines += [
+            f"alter Irz dc = {control}",
+            "op",
+            f"let cz_rest = v({cz})",
+            f"echo cz_rest_{index} = $&cz_rest",
+            "ac dec 10 1 100meg",
+            f"wrdata na_{index}.txt v({na})",
+        ]
+    lines += ["alter Irz ac = 0", "alter Iprobe ac = 1"]
     lines += [
         "alter Irz dc = 0",
         f"dc Icz -{fit.CZ_SMALL} {fit.CZ_SMALL} {fit.CZ_SMALL / 10}",
@@ -269,7 +358,7 @@ Rtpin tpin_s tpin 100
 """
     # the core's own vin pin carries the pass drain, so it is fed through the ammeter
     body = body.replace("Xcore vbias vin vout", "Xcore vbias vin_pass vout")
-    control = f"""
+    control = """
 dc Vgate 1.25 2.6 0.015
 wrdata adapt.txt i(Vpass) i(Vcopy) i(Vtail) i(Vdrv) i(Vrz) i(Vtpin)
 """
@@ -329,11 +418,10 @@ echo ss_rate = $&ss_rate
 
 def step_deck(corner):
     """The transistors' load step, as in the load_step bench."""
-    benches = ROOT / "benches"
     return "\n".join([
         "PARQ model bench: the transistors' load step",
-        f'.include "{benches / "rig.sp"}"',
-        f'.include "{benches / "rig_static.sp"}"',
+        f'.include "{BENCHES / "rig.sp"}"',
+        f'.include "{BENCHES / "rig_static.sp"}"',
         f'.include "{corner["header"]}"',
         f'.include "{corner["netlist"]}"',
         standard_buffer(corner["netlist"]),
@@ -342,12 +430,41 @@ def step_deck(corner):
         ".nodeset v(xdut.fb)=0.6",
         f"Iload vout 0 dc 10u pwl(0 10u {fit.STEP_AT_US}u 10u {fit.STEP_AT_US + 1}u 30m)",
         f".tran 0.1u {fit.STEP_AT_US + fit.STEP_WINDOW_US}u",
+        ".meas tran vout_start find v(vout) at=0",
         f".meas tran vout_pre find v(vout) at={fit.STEP_AT_US - 1}u",
         f".meas tran vout_min min v(vout) from={fit.STEP_AT_US}u to={fit.STEP_AT_US + fit.STEP_WINDOW_US}u",
         ".meas tran undershoot_mv param='(vout_pre-vout_min)*1e3'",
         ".end",
         "",
     ])
+
+
+def block_decks(corner):
+    return [
+        ("follower", follower_deck(corner, dropout_vbias())),
+        ("amplifier", amplifier_deck(corner)),
+        ("drive", drive_deck(corner)),
+        ("adapt", adapt_deck(corner)),
+        ("hold", hold_deck(corner)),
+        ("divider", divider_deck(corner)),
+    ]
+
+
+def comparison_decks(corner):
+    """The transistors' own figures that the model is held to, longest first."""
+    load, cout, esr = worst_loop_case(corner)
+    return [
+        ("dropout", bench_deck(corner, "dropout", {"vdd": dropout_vbias()})),
+        ("step", step_deck(corner)),
+        ("loop", bench_deck(corner, "loop", {"iload": load, "cout": cout, "esr": esr})),
+        ("psrr", bench_deck(corner, "psrr", {})),
+    ]
+
+
+def worst_loop_case(corner):
+    if corner["name"] not in WORST_LOOP_CASES:
+        raise BenchError(f"no worst loop case is typed in for corner {corner['name']}")
+    return WORST_LOOP_CASES[corner["name"]]
 
 
 # Running
@@ -367,10 +484,11 @@ def run_spice(folder, name, text):
     return log
 
 
-def run_icarus(folder, name, top, sources, arguments):
+def run_icarus(folder, name, top, sources, arguments, overrides=()):
     binary = folder / f"{name}.vvp"
+    options = [f"-P{top}.{key}={value:.9g}" for key, value in overrides]
     compile_result = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(binary)] + [str(source) for source in sources],
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(binary)] + options + [str(source) for source in sources],
         capture_output=True, text=True)
     if compile_result.returncode != 0:
         raise BenchError(f"iverilog failed on {top}: {compile_result.stderr.strip()}")
@@ -382,7 +500,65 @@ def run_icarus(folder, name, top, sources, arguments):
     return log
 
 
-def main():
+def run_all(jobs):
+    """Each (name, function, arguments) job, two at a time, with one thread each."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, function, arguments in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def regulated(log, deck_name, names):
+    """Stop unless each named output of a deck sits within 2.5% of 1.2 V."""
+    for name in names:
+        value = fit.figure(log, name)
+        if abs(value / 1.2 - 1) * 100 > REGULATED_PCT:
+            raise BenchError(f"the {deck_name} deck's {name} is {value:.4g} V, off the regulated branch")
+
+
+def regulated_point(log, deck_name):
+    error = fit.figure(log, "vout_op_error_pct")
+    if error > REGULATED_PCT:
+        raise BenchError(f"the {deck_name} deck's operating point is {error:.3g}% off 1.2 V, off the regulated branch")
+
+
+def transistor_margin(path):
+    """The loop bench's phase margin of a loop gain, through benches/pm.py."""
+    output = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(output):
+            pm.main(["pm.py", str(path)])
+    except (OSError, ValueError) as error:
+        raise BenchError(f"pm.py: {error}") from None
+    return fit.figure(output.getvalue(), "pm_deg")
+
+
+def percent_apart(model, transistor):
+    """The model's distance from the transistors in percent of the transistors' figure."""
+    if not (math.isfinite(model) and math.isfinite(transistor)) or transistor <= 0:
+        raise BenchError(f"cannot compare the model's {model:g} with the transistors' {transistor:g}")
+    return abs(model - transistor) / transistor * 100
+
+
+def apart(model, transistor):
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise BenchError(f"cannot compare the model's {model:g} with the transistors' {transistor:g}")
+    return abs(model - transistor)
+
+
+def fit_model(corner, folder, logs):
+    ut = BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
+    params = fit.fit_all(folder, logs, corner, ut, rail_resistance())
+    path = folder / "parq_model.params"
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
+    for name, value in params.items():
+        print(f"fitted {name} {value:.6g}", file=sys.stderr)
+    return path
+
+
+def main(argv):
+    if argv[1:] not in ([], ["fit"]):
+        raise BenchError("usage: model_bench.py [fit]")
+    fit_only = argv[1:] == ["fit"]
     started = time.monotonic()
     corner = environment()
     folder = corner["dir"]
@@ -391,50 +567,69 @@ def main():
         (folder / ".spiceinit").write_text(SPICE_INIT)
         os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
-    # The whole circuit's step is the longest run, so it starts first beside the block decks.
-    jobs = [
-        ("step", step_deck(corner)),
-        ("follower", follower_deck(corner)),
-        ("drive", drive_deck(corner)),
-        ("amplifier", amplifier_deck(corner)),
-        ("adapt", adapt_deck(corner)),
-        ("divider", divider_deck(corner)),
-        ("hold", hold_deck(corner)),
-    ]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_spice, folder, name, text) for name, text in jobs}
-        logs = {name: future.result() for name, future in futures.items()}
+    decks = block_decks(corner) if fit_only else comparison_decks(corner) + block_decks(corner)
+    logs = run_all([(name, run_spice, (folder, name, text)) for name, text in decks])
+    params_path = fit_model(corner, folder, logs)
+    if fit_only:
+        print(f"model fit took {time.monotonic() - started:.0f} s", file=sys.stderr)
+        return
 
-    ut = BOLTZMANN_OVER_CHARGE * (corner["temp"] + 273.15)
-    params = fit.fit_all(folder, logs, corner, ut, rail_resistance())
-    params_path = folder / "parq_model.params"
-    params_path.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
-
+    # the transistors' figures, each from a start on the regulated branch
+    regulated(logs["step"], "step", ["vout_start", "vout_pre"])
+    regulated_point(logs["dropout"], "dropout")
+    regulated(logs["dropout"], "dropout", ["vout_nom"])
+    regulated_point(logs["psrr"], "psrr")
+    regulated_point(logs["loop"], "loop")
     transistor_mv = fit.figure(logs["step"], "undershoot_mv")
-    sources = [CONTROLLER, MODEL / "parq_model.sv", MODEL / "parq_measure.sv"]
-    arguments = [f"+params={params_path}", f"+vbias={corner['vdd']}", f"+vin={corner['vin']}",
-                 f"+vref={corner['vref']}"]
-    step_log = run_icarus(folder, "model_step", "parq_step_tb", sources + [MODEL / "parq_step_tb.sv"], arguments)
-    model_mv = fit.figure(step_log, "undershoot_mv")
-    grid_log = run_icarus(folder, "model_grid", "parq_grid_tb", sources + [MODEL / "parq_grid_tb.sv"], arguments)
-    cases = fit.figure(grid_log, "grid_cases")
-    grid_undershoot = fit.figure(grid_log, "grid_undershoot_mv")
-    grid_pm = fit.figure(grid_log, "grid_pm_deg")
+    transistor_dropout_mv = fit.figure(logs["dropout"], "dropout_mv")
+    transistor_psrr_db = fit.figure(logs["psrr"], "psrr_1k_db")
+    transistor_pm = transistor_margin(folder / "loop_gain.txt")
 
-    for name, value in params.items():
-        print(f"fitted {name} {value:.6g}", file=sys.stderr)
+    # the model
+    load, cout, esr = worst_loop_case(corner)
+    sources = [CONTROLLER, MODEL / "parq_model.sv", MODEL / "parq_measure.sv"]
+    supplies = [f"+params={params_path}", f"+vin={corner['vin']}", f"+vref={corner['vref']}"]
+    arguments = supplies + [f"+vbias={corner['vdd']}"]
+    runs = run_all([
+        ("grid", run_icarus, (folder, "model_grid", "parq_grid_tb", sources + [MODEL / "parq_grid_tb.sv"],
+                              arguments)),
+        ("step", run_icarus, (folder, "model_step", "parq_step_tb", sources + [MODEL / "parq_step_tb.sv"],
+                              arguments)),
+        ("dropout", run_icarus, (folder, "model_dropout", "parq_dropout_tb",
+                                 sources + [MODEL / "parq_dropout_tb.sv"],
+                                 supplies + [f"+vbias={dropout_vbias()}"])),
+        ("small", run_icarus, (folder, "model_small_signal", "parq_small_signal_tb",
+                               sources + [MODEL / "parq_small_signal_tb.sv"], arguments + [f"+case_load={load}"],
+                               [("CASE_COUT", cout), ("CASE_ESR", esr)])),
+    ])
+    model_mv = fit.figure(runs["step"], "undershoot_mv")
+    model_dropout_mv = fit.figure(runs["dropout"], "dropout_mv")
+    model_psrr_db = fit.figure(runs["small"], "psrr_1k_db")
+    model_pm = fit.figure(runs["small"], "case_pm_deg")
+
+    print(f"worst loop case at {corner['name']}: {load * 1e3:g} mA, {cout * 1e6:g} uF, {esr * 1e3:g} mOhm",
+          file=sys.stderr)
     print(f"transistor_undershoot_mv = {transistor_mv:.4g}")
     print(f"model_undershoot_mv = {model_mv:.4g}")
-    print(f"undershoot_error_pct = {abs(model_mv - transistor_mv) / transistor_mv * 100:.4g}")
-    print(f"grid_cases = {cases:.0f}")
-    print(f"grid_undershoot_mv = {grid_undershoot:.4g}")
-    print(f"grid_pm_deg = {grid_pm:.4g}")
+    print(f"undershoot_error_pct = {percent_apart(model_mv, transistor_mv):.4g}")
+    print(f"grid_cases = {fit.figure(runs['grid'], 'grid_cases'):.0f}")
+    print(f"grid_undershoot_mv = {fit.figure(runs['grid'], 'grid_undershoot_mv'):.4g}")
+    print(f"grid_pm_deg = {fit.figure(runs['grid'], 'grid_pm_deg'):.4g}")
+    print(f"transistor_dropout_mv = {transistor_dropout_mv:.4g}")
+    print(f"model_dropout_mv = {model_dropout_mv:.4g}")
+    print(f"dropout_error_pct = {percent_apart(model_dropout_mv, transistor_dropout_mv):.4g}")
+    print(f"transistor_psrr_1k_db = {transistor_psrr_db:.4g}")
+    print(f"model_psrr_1k_db = {model_psrr_db:.4g}")
+    print(f"psrr_error_db = {apart(model_psrr_db, transistor_psrr_db):.4g}")
+    print(f"transistor_case_pm_deg = {transistor_pm:.4g}")
+    print(f"model_case_pm_deg = {model_pm:.4g}")
+    print(f"pm_error_deg = {apart(model_pm, transistor_pm):.4g}")
     print(f"model bench took {time.monotonic() - started:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (BenchError, fit.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

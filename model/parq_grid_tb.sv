@@ -9,8 +9,8 @@ module parq_grid_tb;
   localparam real STEP_AT_NS = 10000.0;
   localparam real EDGE_NS = 1000.0;
   localparam real WINDOW_NS = 40000.0;
-  localparam integer LOADS = 7;
-  localparam integer COUTS = 4;
+  localparam integer LOADS = 11;
+  localparam integer COUTS = 5;
   localparam integer ESRS = 3;
   localparam integer CASES = LOADS * COUTS * ESRS;
 
@@ -18,10 +18,14 @@ module parq_grid_tb;
     case (index % LOADS)
       0: return 0.0;
       1: return 1e-6;
-      2: return 10e-6;
-      3: return 100e-6;
-      4: return 1e-3;
-      5: return 10e-3;
+      2: return 3e-6;
+      3: return 10e-6;
+      4: return 30e-6;
+      5: return 100e-6;
+      6: return 300e-6;
+      7: return 1e-3;
+      8: return 3e-3;
+      9: return 10e-3;
       default: return 30e-3;
     endcase
   endfunction
@@ -31,6 +35,7 @@ module parq_grid_tb;
       0: return 0.5e-6;
       1: return 1e-6;
       2: return 2.2e-6;
+      3: return 3.3e-6;
       default: return 4.7e-6;
     endcase
   endfunction
@@ -58,9 +63,9 @@ module parq_grid_tb;
   parq_worst_case worst_margin ();
 
   initial begin
-    if (!$value$plusargs("vbias=%f", vbias)) vbias = 3.7;
-    if (!$value$plusargs("vin=%f", vin)) vin = 1.8;
-    if (!$value$plusargs("vref=%f", vref)) vref = 0.6;
+    if (!$value$plusargs("vbias=%f", vbias)) $fatal(1, "parq_grid_tb: no +vbias");
+    if (!$value$plusargs("vin=%f", vin)) $fatal(1, "parq_grid_tb: no +vin");
+    if (!$value$plusargs("vref=%f", vref)) $fatal(1, "parq_grid_tb: no +vref");
     vlogic = 1.8;
     vtpin = vbias;
     #(STEP_NS / 2) rst_n = 1'b1;

@@ -1,5 +1,4 @@
-// Measurements on the PARQ model: undershoot of a load step, phase margin of a loop gain,
-// and the worst of several cases
+// Measurements on the PARQ model's waveforms and small-signal gains
 
 `timescale 1ns / 1ps
 
@@ -121,6 +120,60 @@ module parq_worst_case;
     if (taken == 0 || value > highest) highest = value;
     if (taken == 0 || value < lowest) lowest = value;
     taken = taken + 1;
+  endtask
+
+endmodule
+
+// Dropout: vin less the output where the output first falls 2% under its value at the
+// start of the ramp, both interpolated between samples, as the dropout bench takes it
+module parq_dropout_reader;
+
+  real nominal, level, last_ns, last_vin, last_vout, dropout;
+  bit  have_nominal, have_last, found, bad;
+
+  task automatic start(input real nominal_vout);
+    nominal = nominal_vout;
+    level = 0.98 * nominal_vout;
+    have_nominal = nominal_vout == nominal_vout && nominal_vout > 0.0 && nominal_vout < 1e30;
+    have_last = 1'b0;
+    found = 1'b0;
+    bad = 1'b0;
+  endtask
+
+  task automatic sample(input real time_ns, input real vin, input real vout);
+    real share;
+    if (time_ns != time_ns || vin != vin || vout != vout || vin > 1e30 || vin < -1e30 ||
+        vout > 1e30 || vout < -1e30 || (have_last && time_ns <= last_ns)) begin
+      bad = 1'b1;
+      return;
+    end
+    if (!found && have_nominal && have_last && last_vout > level && vout <= level) begin
+      share = (last_vout - level) / (last_vout - vout);
+      dropout = last_vin + share * (vin - last_vin) - level;
+      found = 1'b1;
+    end
+    last_ns = time_ns;
+    last_vin = vin;
+    last_vout = vout;
+    have_last = 1'b1;
+  endtask
+
+  task automatic finish(output real value, output bit ok);
+    ok = have_nominal && found && !bad;
+    value = ok ? dropout : 0.0;
+  endtask
+
+endmodule
+
+// Rejection in dB of a closed-loop gain from the input to the output; a gain that is not
+// a finite, nonzero number has none
+module parq_rejection_reader;
+
+  task automatic take(input real gain_re, input real gain_im, output real rejection_db, output bit ok);
+    real magnitude;
+    magnitude = $sqrt(gain_re * gain_re + gain_im * gain_im);
+    ok = magnitude == magnitude && magnitude > 1e-300 && magnitude < 1e300;
+    rejection_db = ok ? -20.0 * $log10(magnitude) : 0.0;
   endtask
 
 endmodule

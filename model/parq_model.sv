@@ -28,84 +28,59 @@ module parq_model #(
     output logic sense_on
 );
 
-  // Fitted parameters
-  // Defaults from model/model_bench.py at tt (3.7 V, 1.8 V, 27 C) on the extracted core.
-  // The comment names the deck of that run that each one comes from.
-  real ut = 0.025865;  // the run's temperature
-  real pass_is = 2.366e-3;  // follower deck, pass law
-  real pass_vth = 0.57897;  // follower deck, pass law
-  real pass_n = 1.4071;  // follower deck, pass law
-  real pass_rs = 3.1954;  // follower deck, dropout sweep, plus the rails of spice/parq.sp
-  real pass_cgs = 1.2423e-12;  // drive deck, gate charge against vout
-  real pass_cgd = 4.7568e-13;  // drive deck, rest of the gate charge
-  real copy_ratio = 0.020031;  // adapt deck
-  real sense_ratio_low = 0.020077;  // adapt deck, 1 mA
-  real sense_ratio_high = 0.020041;  // adapt deck, 30 mA
-  real tail_fixed = 1.0274e-7;  // amplifier deck, pair sweep
-  real tail_gain = 0.043085;  // adapt deck
-  real adapt_knee = 6.9922e-5;  // adapt deck
-  real drv_share = 0.45002;  // adapt deck
-  real rz_share = 0.46882;  // adapt deck
-  real boost_current = 4.981e-7;  // amplifier deck, pair sweep
-  real boost_threshold = 0.050271;  // amplifier deck, pair sweep
-  real ea_vlin = 0.089615;  // amplifier deck, pair sweep
-  real ea_ispec = 9.5669e-6;  // amplifier deck, pair sweep with 3 uA more tail
-  real ea_va = 51.583;  // amplifier deck, output sweep
-  real ea_vbal = 2.5881;  // amplifier deck, output sweep
-  real ea_headroom = 7e-5;  // amplifier deck, ea_out free
-  real ea_cap = 3.2209e-13;  // amplifier deck, output admittance
-  real cc = 2.0791e-11;  // amplifier deck, output admittance
-  real cz_cap = 5.1476e-14;  // amplifier deck, output admittance
-  real rz_is_p = 1.6882e-8;  // amplifier deck, Rz at four controls and the DC curve of cz
-  real rz_is_n = 3.051e-7;  // amplifier deck, as rz_is_p
-  real rz_vlin = 0.038784;  // amplifier deck, as rz_is_p
-  real rz_q = 0.055509;  // amplifier deck, as rz_is_p
-  real rz_fixed = 1.5683e-9;  // amplifier deck, as rz_is_p
-  real sink_fixed = 1.0614e-7;  // drive deck
-  real drv_vgs = 0.21423;  // follower deck
-  real drv_slope = 0.03328;  // follower deck
-  real drv_body = 0.15543;  // follower deck
-  real drv_ilim = 5.9916e-6;  // drive deck
-  real clamp_v = 1.4521;  // follower deck
-  real pd_imax = 8.3586e-4;  // drive deck
-  real pd_offset = -0.35513;  // drive deck
-  real pd_slope = 0.080303;  // drive deck
-  real div_ratio = 0.50003;  // divider deck
-  real div_r = 7.9947e6;  // divider deck
-  real div_cff = 1.9195e-12;  // divider deck
-  real div_cfb = 3.1427e-13;  // divider deck
-  real pok_vin = 0.60791;  // hold deck
-  real bias_vmin = 2.2748;  // hold deck
-  real ss_rate = 2509.4;  // hold deck, V/s
-  real ss_vtp = 0.94821;  // amplifier deck, ea_out with ss at 0.5 V
-  real ls_vmin = 1.408;  // hold deck
+  // Fitted parameters, from the file named by +params
+
+  // Pass array
+  real ut, pass_is, pass_vth, pass_n, pass_theta, pass_dibl, pass_rs, pass_cgs, pass_cgd;
+
+  // Adaptive bias and sense
+  real copy_ratio, sense_ratio_low, sense_ratio_high, tail_gain, adapt_exponent, adapt_knee, adapt_power,
+      drv_share, rz_share;
+
+  // Error amplifier, Cc and Rz
+  real tail_fixed, boost_current, boost_threshold, ea_vlin, ea_ispec, ea_va, ea_vbal, ea_go_exponent,
+      ea_vbal_shift, ea_headroom,
+      ea_cap, cc, cz_cap, rz_is_p, rz_is_n, rz_vlin, rz_q, rz_fixed, rz_shift, rz_curve, rz_lag;
+
+  // Driver and pull-down
+  real sink_fixed, drv_vgs, drv_slope, drv_body, drv_ilim, clamp_v, pd_imax, pd_offset, pd_slope;
+
+  // Divider
+  real div_ratio, div_r, div_cff, div_cfb;
+
+  // Hold, soft start and level shifter
+  real pok_vin, bias_vmin, ss_rate, ss_vtp, ls_vmin;
 
   // Parameter file
-  localparam integer PARAM_COUNT = 48;
+  localparam integer PARAM_COUNT = 57;
 
   initial begin
     string path;
-    if ($value$plusargs("params=%s", path)) read_params(path);
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "parq_model: no +params=FILE; the model has no parameters of its own");
+    read_params(path);
     vout  = 0.0;
     itpin = 0.0;
   end
 
+  // One "name value" a line. Lines that start with # are comments.
   task automatic read_params(input string path);
-    integer fd, count, index;
-    string name;
+    integer fd, count, index, number;
+    string line, name, rest;
     reg [PARAM_COUNT-1:0] seen;
     real value;
     seen = '0;
+    number = 0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "parq_model: cannot open parameter file %0s", path);
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, " %s %f", name, value);
-      if (count == 2) begin
+    while ($fgets(line, fd) > 0) begin
+      number++;
+      if (line.substr(0, 0) != "#" && $sscanf(line, "%s", name) == 1) begin
+        count = $sscanf(line, "%s %f %s", name, value, rest);
+        if (count != 2) $fatal(1, "parq_model: %0s:%0d is not one name and one number", path, number);
         set_param(name, value, index);
         if (seen[index]) $fatal(1, "parq_model: %0s gives %0s twice", path, name);
         seen[index] = 1'b1;
-      end else if (count > 0 || !$feof(fd)) begin
-        $fatal(1, "parq_model: unreadable line in %0s", path);
       end
     end
     $fclose(fd);
@@ -119,50 +94,59 @@ module parq_model #(
       1: return "pass_is";
       2: return "pass_vth";
       3: return "pass_n";
-      4: return "pass_rs";
-      5: return "pass_cgs";
-      6: return "pass_cgd";
-      7: return "copy_ratio";
-      8: return "sense_ratio_low";
-      9: return "sense_ratio_high";
-      10: return "tail_fixed";
-      11: return "tail_gain";
-      12: return "adapt_knee";
-      13: return "drv_share";
-      14: return "rz_share";
-      15: return "boost_current";
-      16: return "boost_threshold";
-      17: return "ea_vlin";
-      18: return "ea_ispec";
-      19: return "ea_va";
-      20: return "ea_vbal";
-      21: return "ea_headroom";
-      22: return "ea_cap";
-      23: return "cc";
-      24: return "cz_cap";
-      25: return "rz_is_p";
-      26: return "rz_is_n";
-      27: return "rz_vlin";
-      28: return "rz_q";
-      29: return "rz_fixed";
-      30: return "sink_fixed";
-      31: return "drv_vgs";
-      32: return "drv_slope";
-      33: return "drv_body";
-      34: return "drv_ilim";
-      35: return "clamp_v";
-      36: return "pd_imax";
-      37: return "pd_offset";
-      38: return "pd_slope";
-      39: return "div_ratio";
-      40: return "div_r";
-      41: return "div_cff";
-      42: return "div_cfb";
-      43: return "pok_vin";
-      44: return "bias_vmin";
-      45: return "ss_rate";
-      46: return "ss_vtp";
-      47: return "ls_vmin";
+      4: return "pass_theta";
+      5: return "pass_dibl";
+      6: return "pass_rs";
+      7: return "pass_cgs";
+      8: return "pass_cgd";
+      9: return "copy_ratio";
+      10: return "sense_ratio_low";
+      11: return "sense_ratio_high";
+      12: return "tail_fixed";
+      13: return "tail_gain";
+      14: return "adapt_exponent";
+      15: return "adapt_knee";
+      16: return "adapt_power";
+      17: return "drv_share";
+      18: return "rz_share";
+      19: return "boost_current";
+      20: return "boost_threshold";
+      21: return "ea_vlin";
+      22: return "ea_ispec";
+      23: return "ea_va";
+      24: return "ea_vbal";
+      25: return "ea_go_exponent";
+      26: return "ea_vbal_shift";
+      27: return "ea_headroom";
+      28: return "ea_cap";
+      29: return "cc";
+      30: return "cz_cap";
+      31: return "rz_is_p";
+      32: return "rz_is_n";
+      33: return "rz_vlin";
+      34: return "rz_q";
+      35: return "rz_fixed";
+      36: return "rz_shift";
+      37: return "rz_curve";
+      38: return "rz_lag";
+      39: return "sink_fixed";
+      40: return "drv_vgs";
+      41: return "drv_slope";
+      42: return "drv_body";
+      43: return "drv_ilim";
+      44: return "clamp_v";
+      45: return "pd_imax";
+      46: return "pd_offset";
+      47: return "pd_slope";
+      48: return "div_ratio";
+      49: return "div_r";
+      50: return "div_cff";
+      51: return "div_cfb";
+      52: return "pok_vin";
+      53: return "bias_vmin";
+      54: return "ss_rate";
+      55: return "ss_vtp";
+      56: return "ls_vmin";
       default: return "";
     endcase
   endfunction
@@ -179,50 +163,59 @@ module parq_model #(
       1: pass_is = value;
       2: pass_vth = value;
       3: pass_n = value;
-      4: pass_rs = value;
-      5: pass_cgs = value;
-      6: pass_cgd = value;
-      7: copy_ratio = value;
-      8: sense_ratio_low = value;
-      9: sense_ratio_high = value;
-      10: tail_fixed = value;
-      11: tail_gain = value;
-      12: adapt_knee = value;
-      13: drv_share = value;
-      14: rz_share = value;
-      15: boost_current = value;
-      16: boost_threshold = value;
-      17: ea_vlin = value;
-      18: ea_ispec = value;
-      19: ea_va = value;
-      20: ea_vbal = value;
-      21: ea_headroom = value;
-      22: ea_cap = value;
-      23: cc = value;
-      24: cz_cap = value;
-      25: rz_is_p = value;
-      26: rz_is_n = value;
-      27: rz_vlin = value;
-      28: rz_q = value;
-      29: rz_fixed = value;
-      30: sink_fixed = value;
-      31: drv_vgs = value;
-      32: drv_slope = value;
-      33: drv_body = value;
-      34: drv_ilim = value;
-      35: clamp_v = value;
-      36: pd_imax = value;
-      37: pd_offset = value;
-      38: pd_slope = value;
-      39: div_ratio = value;
-      40: div_r = value;
-      41: div_cff = value;
-      42: div_cfb = value;
-      43: pok_vin = value;
-      44: bias_vmin = value;
-      45: ss_rate = value;
-      46: ss_vtp = value;
-      47: ls_vmin = value;
+      4: pass_theta = value;
+      5: pass_dibl = value;
+      6: pass_rs = value;
+      7: pass_cgs = value;
+      8: pass_cgd = value;
+      9: copy_ratio = value;
+      10: sense_ratio_low = value;
+      11: sense_ratio_high = value;
+      12: tail_fixed = value;
+      13: tail_gain = value;
+      14: adapt_exponent = value;
+      15: adapt_knee = value;
+      16: adapt_power = value;
+      17: drv_share = value;
+      18: rz_share = value;
+      19: boost_current = value;
+      20: boost_threshold = value;
+      21: ea_vlin = value;
+      22: ea_ispec = value;
+      23: ea_va = value;
+      24: ea_vbal = value;
+      25: ea_go_exponent = value;
+      26: ea_vbal_shift = value;
+      27: ea_headroom = value;
+      28: ea_cap = value;
+      29: cc = value;
+      30: cz_cap = value;
+      31: rz_is_p = value;
+      32: rz_is_n = value;
+      33: rz_vlin = value;
+      34: rz_q = value;
+      35: rz_fixed = value;
+      36: rz_shift = value;
+      37: rz_curve = value;
+      38: rz_lag = value;
+      39: sink_fixed = value;
+      40: drv_vgs = value;
+      41: drv_slope = value;
+      42: drv_body = value;
+      43: drv_ilim = value;
+      44: clamp_v = value;
+      45: pd_imax = value;
+      46: pd_offset = value;
+      47: pd_slope = value;
+      48: div_ratio = value;
+      49: div_r = value;
+      50: div_cff = value;
+      51: div_cfb = value;
+      52: pok_vin = value;
+      53: bias_vmin = value;
+      54: ss_rate = value;
+      55: ss_vtp = value;
+      56: ls_vmin = value;
       default: $fatal(1, "parq_model: unknown parameter %0s", name);
     endcase
   endtask
@@ -238,45 +231,106 @@ module parq_model #(
 
   // Device laws
 
+  function automatic real softplus(input real x);
+    return (x > 40.0) ? x : $ln(1.0 + $exp(x));
+  endfunction
+
   function automatic real softplus_squared(input real x);
     real s;
     s = (x > 40.0) ? x : $ln(1.0 + $exp(x));
     return s * s;
   endfunction
 
-  // EKV, body on vout; negative when vout is above vin
+  // EKV, body on vout, negative when vout is above vin. The threshold falls with Vds in
+  // forward conduction (DIBL, the output conductance), and the mobility with the overdrive.
   function automatic real pass_law(input real vgs, input real vds);
-    real pinch;
-    pinch = (vgs - pass_vth) / pass_n;
-    return pass_is * (softplus_squared(pinch / (2.0 * ut)) - softplus_squared((pinch - vds) / (2.0 * ut)));
+    real pinch, forward;
+    pinch = (vgs - pass_vth + pass_dibl * ((vds > 0.0) ? vds : 0.0)) / pass_n;
+    forward = softplus(pinch / (2.0 * ut));
+    return pass_is * (forward * forward - softplus_squared((pinch - vds) / (2.0 * ut)))
+           / (1.0 + pass_theta * 2.0 * pass_n * ut * forward);
   endfunction
 
-  // pass current with its series resistance, by Newton from the current of the step before
+  // the pass law with its slopes to vgs and vds, from one exponential per softplus
+  task automatic pass_slopes(input real vgs, input real vds, output real current, output real gm,
+                             output real gds);
+    real dibl, pinch, x, y, e, forward, reverse, forward_slope, reverse_slope, mobility, core, to_pinch;
+    dibl = (vds > 0.0) ? pass_dibl : 0.0;
+    pinch = (vgs - pass_vth + dibl * vds) / pass_n;
+    x = pinch / (2.0 * ut);
+    y = (pinch - vds) / (2.0 * ut);
+    if (x > 40.0) begin
+      forward = x;
+      forward_slope = 1.0;
+    end else begin
+      e = $exp(x);
+      forward = $ln(1.0 + e);
+      forward_slope = e / (1.0 + e);
+    end
+    if (y > 40.0) begin
+      reverse = y;
+      reverse_slope = 1.0;
+    end else begin
+      e = $exp(y);
+      reverse = $ln(1.0 + e);
+      reverse_slope = e / (1.0 + e);
+    end
+    mobility = 1.0 + pass_theta * 2.0 * pass_n * ut * forward;
+    core = forward * forward - reverse * reverse;
+    to_pinch = pass_is * ((forward * forward_slope - reverse * reverse_slope) / ut * mobility
+                          - core * pass_theta * pass_n * forward_slope) / (mobility * mobility);
+    gm = to_pinch / pass_n;
+    gds = to_pinch * dibl / pass_n + pass_is * reverse * reverse_slope / ut / mobility;
+    current = pass_is * core / mobility;
+  endtask
+
+  // pass current with its series resistance, by Newton from the current of the step before,
+  // and its conductance seen from vout
   // In triode the channel conductance exceeds 1/pass_rs, so a plain fixed-point iteration
   // would diverge. The root lies between zero and the current without pass_rs.
-  function automatic real pass_current(input real gate, input real out, input real supply, input real guess);
-    real current, bound, low, high, value, slope;
+  task automatic pass_current(input real gate, input real out, input real supply, input real guess,
+                              output real current, output real conductance);
+    real bound, low, high, channel, gm, gds;
     bound = pass_law(gate - out, supply - out);
     low = (bound < 0.0) ? bound : 0.0;
     high = (bound < 0.0) ? 0.0 : bound;
     current = (guess < low) ? low : ((guess > high) ? high : guess);
-    repeat (3) begin
-      value = current - pass_law(gate - out, supply - out - current * pass_rs);
-      slope = 1.0 + pass_rs * (pass_law(gate - out, supply - out - current * pass_rs + 1e-6)
-                               - pass_law(gate - out, supply - out - current * pass_rs)) / 1e-6;
-      current = current - value / slope;
+    repeat (2) begin
+      pass_slopes(gate - out, supply - out - current * pass_rs, channel, gm, gds);
+      current = current - (current - channel) / (1.0 + pass_rs * gds);
       if (current < low) current = low;
       if (current > high) current = high;
     end
-    return current;
+    conductance = (gm + gds) / (1.0 + pass_rs * gds);
+  endtask
+
+  // power law about 1 uA, compressed past the knee
+  function automatic real adaptive_share(input real copy);
+    return (copy > 0.0) ? tail_gain * 1e-6 * (copy / 1e-6) ** adapt_exponent / (1.0 + copy / adapt_knee) ** adapt_power
+                        : 0.0;
   endfunction
 
-  function automatic real adaptive_share(input real copy);
-    return tail_gain * copy / (1.0 + copy / adapt_knee);
+  function automatic real adaptive_slope(input real copy);
+    return adaptive_share(copy) * (adapt_exponent / copy - adapt_power / (adapt_knee + copy));
   endfunction
 
   function automatic real pair_range(input real tail);
     return ea_vlin * $sqrt((1.0 + tail / ea_ispec) / (1.0 + tail_fixed / ea_ispec));
+  endfunction
+
+  // The amplifier's output conductance grows more slowly than its tail current, and its
+  // balance point falls as the tail rises, so a change of tail moves the output current.
+  function automatic real amp_conductance(input real tail);
+    return tail_fixed / ea_va * (tail / tail_fixed) ** ea_go_exponent;
+  endfunction
+
+  function automatic real amp_balance(input real tail);
+    return ea_vbal + ea_vbal_shift * $ln(tail / tail_fixed);
+  endfunction
+
+  function automatic real amp_current(input real fb, input real ea, input real tail);
+    if (tail <= 0.0) return 0.0;
+    return tail * tanh((vref - fb) / pair_range(tail)) - amp_conductance(tail) * (ea - amp_balance(tail));
   endfunction
 
   function automatic real clip(input real x, input real limit);
@@ -290,33 +344,23 @@ module parq_model #(
   endfunction
 
   // class-AB followers on cz, each an EKV device around its share of the control current
-  function automatic real softplus(input real x);
-    return (x > 40.0) ? x : $ln(1.0 + $exp(x));
-  endfunction
-
-  function automatic real softplus_derivative_squared(input real x);
-    return 2.0 * softplus(x) / (1.0 + $exp(-clip(x, 700.0)));
-  endfunction
-
   function automatic real inverse_softplus_squared(input real y);
     return $ln($exp($sqrt(y)) - 1.0);
   endfunction
 
-  // current out of cz for a deviation v from rest
-  function automatic real rz_current(input real v, input real control);
-    real quiescent;
+  // current out of cz for a deviation v from rest, and its slope
+  task automatic rz_law(input real v, input real control, output real current, output real conductance);
+    real quiescent, x_p, x_n, s_p, s_n, e_p, e_n;
     quiescent = rz_q * control;
-    return rz_is_p * softplus_squared(inverse_softplus_squared(quiescent / rz_is_p) + v / (2.0 * rz_vlin))
-         - rz_is_n * softplus_squared(inverse_softplus_squared(quiescent / rz_is_n) - v / (2.0 * rz_vlin));
-  endfunction
-
-  function automatic real rz_conductance(input real v, input real control);
-    real quiescent;
-    quiescent = rz_q * control;
-    return (rz_is_p * softplus_derivative_squared(inverse_softplus_squared(quiescent / rz_is_p) + v / (2.0 * rz_vlin))
-          + rz_is_n * softplus_derivative_squared(inverse_softplus_squared(quiescent / rz_is_n) - v / (2.0 * rz_vlin)))
-          / (2.0 * rz_vlin);
-  endfunction
+    x_p = inverse_softplus_squared(quiescent / rz_is_p) + v / (2.0 * rz_vlin);
+    x_n = inverse_softplus_squared(quiescent / rz_is_n) - v / (2.0 * rz_vlin);
+    e_p = $exp(clip(x_p, 700.0));
+    e_n = $exp(clip(x_n, 700.0));
+    s_p = (x_p > 40.0) ? x_p : $ln(1.0 + e_p);
+    s_n = (x_n > 40.0) ? x_n : $ln(1.0 + e_n);
+    current = rz_is_p * s_p * s_p - rz_is_n * s_n * s_n;
+    conductance = (rz_is_p * s_p * e_p / (1.0 + e_p) + rz_is_n * s_n * e_n / (1.0 + e_n)) / rz_vlin;
+  endtask
 
   // follower output for its current, body effect included
   function automatic real follower_gate(input real ea, input real current);
@@ -337,7 +381,7 @@ module parq_model #(
 
   // States
   real v_ea = 0.0;
-  real v_cz = 0.0;  // Cc bottom plate, from its rest point
+  real v_cz = 0.0;  // Cc bottom plate, from its rest point at the fixed control
   real v_gate = 0.0;
   real v_cap = 0.0;
   real v_fb = 0.0;
@@ -345,6 +389,8 @@ module parq_model #(
   real v_out = 0.0;
   real i_pass = 0.0;
   real dvout_last = 0.0;
+  real vin_last = 0.0;
+  real rz_seen = 0.0;  // the control current as the replica's gate line na has it
   bit  settled = 1'b0;
 
   // Bias currents of the present pass current
@@ -364,7 +410,7 @@ module parq_model #(
   // DC operating point at a load, regulating
   task automatic operating_point(input real load, output real out, output real gate, output real ea,
                                  output real fb, output real pass);
-    real fraction, low, high, middle;
+    real fraction, low, high, middle, current, conductance;
     out  = vref / div_ratio;
     pass = load + out / div_r;
     ea   = 0.0;
@@ -374,23 +420,32 @@ module parq_model #(
       high = out + 3.0;
       repeat (60) begin
         middle = 0.5 * (low + high);
-        if (pass_current(middle, out, vin, pass) < pass) low = middle;
+        pass_current(middle, out, vin, pass, current, conductance);
+        if (current < pass) low = middle;
         else high = middle;
       end
       gate = 0.5 * (low + high);
       ea = gate * (1.0 + drv_body) + drv_vgs + drv_slope * $ln(i_sink / 1e-6) - drv_body * 1.2;
       // finite gain leaves fb a little off vref
-      fraction = clip((ea - ea_vbal) / ea_va, 0.99);
+      fraction = clip(amp_conductance(i_tail) * (ea - amp_balance(i_tail)) / i_tail, 0.99);
       fb = vref - pair_range(i_tail) * 0.5 * $ln((1.0 + fraction) / (1.0 - fraction));
       out = fb / div_ratio;
       pass = (load + out / div_r + pulldown_current(ea, out)) / (1.0 + copy_ratio);
     end
   endtask
 
+  // cz's rest point, which the replica moves with the control current
+  function automatic real rz_rest(input real control);
+    real folds;
+    folds = $ln(control / rz_fixed);
+    return (rz_shift + rz_curve * folds) * folds;
+  endfunction
+
   task automatic settle;
     operating_point(iload, v_out, v_gate, v_ea, v_fb, i_pass);
+    rz_seen = rz_control;
     v_cap = v_out;
-    v_cz = 0.0;
+    v_cz = rz_rest(rz_seen);
     v_ss = vbias;
     dvout_last = 0.0;
   endtask
@@ -399,11 +454,14 @@ module parq_model #(
   localparam real DT = STEP_NS * 1e-9;
 
   always #(STEP_NS) begin
-    real i_amp, drive_ea, drive_cz, c_ea, c_cz, det, delta_ea, delta_cz;
+    real i_amp, i_rz, g_rz, drive_ea, drive_cz, c_ea, c_cz, det, delta_ea, delta_cz;
     real gate_target, gate_top, gate_step, charge, dvout, prev_out;
-    real i_net, i_sense, g_net, out, vds;
+    real i_net, i_sense, g_net, g_pass, out, out_step;
 
-    if (START_SETTLED && !settled) settle();
+    if (!settled) begin
+      if (START_SETTLED) settle();
+      vin_last = vin;
+    end
     settled = 1'b1;
 
     // Supplies, hold and soft start
@@ -420,14 +478,19 @@ module parq_model #(
       i_sink = 0.0;
     end
 
+    // Replica's gate line, charged by its own current, and backward-stepped
+    if (rz_seen <= 0.0) rz_seen = rz_control;
+    rz_seen = (rz_seen + DT * rz_seen / rz_lag * rz_control) / (1.0 + DT * rz_seen / rz_lag);
+
     // Amplifier into ea_out, Cc and Rz
     // Rz is stepped backward-linearized, because its class-AB conductance can rise by
     // decades within one step of a large swing.
-    i_amp = i_tail * tanh((vref - v_fb) / pair_range(i_tail)) - (v_ea - ea_vbal) * i_tail / ea_va;
+    i_amp = amp_current(v_fb, v_ea, i_tail);
     drive_ea = i_amp * DT;
-    drive_cz = -rz_current(v_cz, rz_control) * DT;
+    rz_law(v_cz - rz_rest(rz_seen), rz_seen, i_rz, g_rz);
+    drive_cz = -i_rz * DT;
     c_ea = ea_cap + cc;
-    c_cz = cz_cap + cc + DT * rz_conductance(v_cz, rz_control);
+    c_cz = cz_cap + cc + DT * g_rz;
     det = c_ea * c_cz - cc * cc;
     delta_ea = (c_cz * drive_ea + cc * drive_cz) / det;
     delta_cz = (cc * drive_ea + c_ea * drive_cz) / det;
@@ -441,9 +504,11 @@ module parq_model #(
     if (v_ea < 0.0) v_ea = 0.0;
 
     // Driver: follower with its pull-up limit against the fixed and adaptive sink
-    // Cgs is bootstrapped by vout, so its share of the gate charge follows the last output step.
+    // Cgs is bootstrapped by vout, so its share of the gate charge follows the last output
+    // step, and Cgd carries the step of vin.
     gate_target = (i_sink > 0.0) ? follower_gate(v_ea, i_sink) : 0.0;
-    charge = pass_cgs * dvout_last;
+    charge = pass_cgs * dvout_last + pass_cgd * (vin - vin_last);
+    vin_last = vin;
     if (gate_target > v_gate && !hold) gate_step = ((drv_ilim - i_sink) * DT + charge) / (pass_cgs + pass_cgd);
     else gate_step = (-i_sink * DT + charge) / (pass_cgs + pass_cgd);
     if (gate_target > v_gate) v_gate = (v_gate + gate_step > gate_target) ? gate_target : v_gate + gate_step;
@@ -460,17 +525,17 @@ module parq_model #(
     i_sense = 0.0;
     if (mode_sense && i_pass > 0.0 && vtpin > vin) i_sense = sense_ratio(i_pass) * i_pass;
 
-    // Output node through the ESR, by Newton
+    // Output node through the ESR, by Newton, and the pass current moved along its last step
     prev_out = v_out;
     out = v_out;
     repeat (2) begin
-      i_pass = pass_current(v_gate, out, vin, i_pass);
+      pass_current(v_gate, out, vin, i_pass, i_pass, g_pass);
       i_net = i_pass * (1.0 + copy_ratio) + i_sense - iload - out / div_r - i_pulldown;
-      vds = vin - out - i_pass * pass_rs;
-      g_net = (i_pass - pass_law(v_gate - out - 1e-4, vds - 1e-4)) / 1e-4 * (1.0 + copy_ratio) + 1.0 / div_r;
-      out = out - (out - v_cap - ESR * i_net) / (1.0 + ESR * g_net);
+      g_net = g_pass * (1.0 + copy_ratio) + 1.0 / div_r;
+      out_step = -(out - v_cap - ESR * i_net) / (1.0 + ESR * g_net);
+      out = out + out_step;
     end
-    i_pass = pass_current(v_gate, out, vin, i_pass);
+    i_pass = i_pass - g_pass * out_step;
     i_net = i_pass * (1.0 + copy_ratio) + i_sense - iload - out / div_r - i_pulldown;
     v_out = out;
     v_cap = v_cap + i_net * DT / COUT;
@@ -485,21 +550,25 @@ module parq_model #(
     itpin = i_sense;
   end
 
-  // Small-signal loop gain
-  // The loop is opened at fb and the gain is taken from the same equations, linearized
-  // at the DC operating point of a load. linearize() sets the point, loop_gain() returns
-  // the gain at one frequency, positive at DC for negative feedback.
-  real lin_gm_ea, lin_go, lin_rz, lin_gm_f, lin_gm_p, lin_gds_p, lin_g_pd;
+  // Small-signal loop gain and line gain
+  // Both come from the same equations, linearized at the DC operating point of a load.
+  // linearize() sets the point. loop_gain() opens the loop at fb and is positive at DC for
+  // negative feedback. line_gain() is the closed loop from vin to vout.
+  real lin_gm_ea, lin_go, lin_g_rz, lin_gm_f, lin_gm_p, lin_gds_p, lin_g_pd;
+  real lin_sink_share, lin_rz_share, lin_tail_share, lin_control, lin_rest_slope, lin_tail_gain;
 
   task automatic linearize(input real load);
-    real out, gate, ea, fb, pass, x, range_v, vds, e;
+    real out, gate, ea, fb, pass, x, range_v, vds, e, i_rz, adapt_slope;
     operating_point(load, out, gate, ea, fb, pass);
     update_bias(pass, fb);
     range_v = pair_range(i_tail);
     x = tanh((vref - fb) / range_v);
     lin_gm_ea = i_tail / range_v * (1.0 - x * x);
-    lin_go = i_tail / ea_va;
-    lin_rz = 1.0 / rz_conductance(0.0, rz_control);
+    lin_go = amp_conductance(i_tail);
+    lin_tail_gain = (amp_current(fb, ea, i_tail * 1.001) - amp_current(fb, ea, i_tail * 0.999)) / (0.002 * i_tail);
+    rz_law(0.0, rz_control, i_rz, lin_g_rz);
+    lin_control = rz_control;
+    lin_rest_slope = rz_shift + 2.0 * rz_curve * $ln(rz_control / rz_fixed);
     lin_gm_f = i_sink / drv_slope;
     vds = vin - out - pass * pass_rs;
     lin_gm_p = (pass_law(gate - out + 1e-5, vds) - pass_law(gate - out - 1e-5, vds)) / 2e-5;
@@ -508,6 +577,18 @@ module parq_model #(
     lin_gds_p = lin_gds_p / (1.0 + lin_gds_p * pass_rs);
     e = $exp(clip((ea - out - pd_offset) / pd_slope, 60.0));
     lin_g_pd = pd_imax * e / ((1.0 + e) * (1.0 + e)) / pd_slope;
+
+    // the adaptive shares of the driver sink and the Rz control for a unit of pass current
+    adapt_slope = (pass > 0.0) ? copy_ratio * adaptive_slope(i_copy) : 0.0;
+    lin_sink_share = drv_share * adapt_slope;
+    lin_rz_share = rz_share * adapt_slope;
+    lin_tail_share = adapt_slope;
+  endtask
+
+  task automatic complex_multiply(input real ar, input real ai, input real br, input real bi,
+                                  output real pr, output real pi);
+    pr = ar * br - ai * bi;
+    pi = ar * bi + ai * br;
   endtask
 
   task automatic complex_divide(input real ar, input real ai, input real br, input real bi,
@@ -518,16 +599,28 @@ module parq_model #(
     qi = (ai * br - ar * bi) / d;
   endtask
 
-  task automatic loop_gain(input real frequency, output real gain_re, output real gain_im);
-    real w, gm_out, yr, yi, nr, ni, dr, di, br, bi;
-    real a11r, a11i, a12r, a12i, a21r, a21i, a22r, a22i, detr, deti, numr, numi, vor, voi;
-    real hr, hi, zr, zi, tr, ti;
-    w = 2.0 * 3.14159265358979 * frequency;
+  // The gate and vout rows b of the linear system b [gate; vout] = f fb + e vin at angular
+  // frequency w, with ea_out and the pass current folded in, and the divider's gain h
+  task automatic loop_pieces(input real w,
+                             output real b11r, output real b11i, output real b12r, output real b12i,
+                             output real b21r, output real b21i, output real b22r, output real b22i,
+                             output real f1r, output real f1i, output real f2r, output real f2i,
+                             output real e1r, output real e1i, output real e2r, output real e2i,
+                             output real hr, output real hi);
+    real gm_out, yr, yi, nr, ni, br, bi, zr, zi, kr, ki, rr, ri, pr, pi, wr, wi, qr, qi, sr, si;
 
     // ea_out admittance: ro, own capacitance, and Cc with Rz and the bottom plate
-    complex_divide(-w * w * cc * lin_rz * cz_cap, w * cc, 1.0, w * lin_rz * (cz_cap + cc), br, bi);
+    complex_divide(-w * w * cc * cz_cap / lin_g_rz, w * cc, 1.0, w * (cz_cap + cc) / lin_g_rz, br, bi);
     yr = lin_go + br;
     yi = w * ea_cap + bi;
+    complex_divide(lin_gm_ea, 0.0, yr, yi, zr, zi);
+
+    // ea_out for a unit pass current, through the Rz control, whose lagging current moves
+    // cz's rest point for Rz to push through Cc, and through the tail current
+    complex_divide(0.0, w * cc * lin_g_rz, lin_g_rz, w * (cc + cz_cap), kr, ki);
+    complex_divide(lin_rest_slope * lin_rz_share, 0.0, lin_control, w * rz_lag, rr, ri);
+    complex_multiply(kr, ki, rr, ri, pr, pi);
+    complex_divide(pr + lin_tail_gain * lin_tail_share, pi, yr, yi, wr, wi);
 
     // output admittance: Cout with its ESR, the divider, the pass output and the pull-down
     complex_divide(0.0, w * COUT, 1.0, w * COUT * ESR, br, bi);
@@ -539,31 +632,68 @@ module parq_model #(
     br = br + nr + lin_gds_p * (1.0 + copy_ratio) + lin_g_pd;
     bi = bi + ni;
 
-    // gate and vout for a unit ea_out
-    a11r = lin_gm_f * (1.0 + drv_body);
-    a11i = w * (pass_cgs + pass_cgd);
-    a12r = 0.0;
-    a12i = -w * pass_cgs;
-    a21r = -gm_out;
-    a21i = -w * pass_cgs;
-    a22r = br + gm_out;
-    a22i = bi + w * pass_cgs;
-    detr = a11r * a22r - a11i * a22i - (a12r * a21r - a12i * a21i);
-    deti = a11r * a22i + a11i * a22r - (a12r * a21i + a12i * a21r);
-    numr = a11r * lin_g_pd - a21r * lin_gm_f;
-    numi = a11i * lin_g_pd - a21i * lin_gm_f;
-    complex_divide(numr, numi, detr, deti, vor, voi);
+    // ea_out = -z fb + w ipass, and ipass = gm (gate - vout) + gds (vin - vout); the pass
+    // current reaches the gate row through the sink share and ea_out, the vout row through
+    // the pull-down
+    qr = lin_sink_share - lin_gm_f * wr;
+    qi = -lin_gm_f * wi;
+    sr = -lin_g_pd * wr;
+    si = -lin_g_pd * wi;
+    b11r = lin_gm_f * (1.0 + drv_body) + qr * lin_gm_p;
+    b11i = w * (pass_cgs + pass_cgd) + qi * lin_gm_p;
+    b12r = -qr * (lin_gm_p + lin_gds_p);
+    b12i = -w * pass_cgs - qi * (lin_gm_p + lin_gds_p);
+    b21r = -gm_out + sr * lin_gm_p;
+    b21i = -w * pass_cgs + si * lin_gm_p;
+    b22r = br + gm_out - sr * (lin_gm_p + lin_gds_p);
+    b22i = bi + w * pass_cgs - si * (lin_gm_p + lin_gds_p);
+    f1r = -(lin_gm_f * zr);
+    f1i = -(lin_gm_f * zi);
+    f2r = -(lin_g_pd * zr);
+    f2i = -(lin_g_pd * zi);
+    e1r = -qr * lin_gds_p;
+    e1i = w * pass_cgd - qi * lin_gds_p;
+    e2r = lin_gds_p * (1.0 + copy_ratio) - sr * lin_gds_p;
+    e2i = -si * lin_gds_p;
 
     // divider to fb
     complex_divide(1.0 / (div_r * (1.0 - div_ratio)), w * div_cff,
                    1.0 / (div_r * (1.0 - div_ratio)) + 1.0 / (div_r * div_ratio), w * (div_cff + div_cfb), hr, hi);
+  endtask
 
-    // gm / Y_ea * vout * H
-    complex_divide(lin_gm_ea, 0.0, yr, yi, zr, zi);
-    tr = zr * vor - zi * voi;
-    ti = zr * voi + zi * vor;
-    gain_re = tr * hr - ti * hi;
-    gain_im = tr * hi + ti * hr;
+  // vout of b [gate; vout] = [u1; u2] by Cramer's rule
+  task automatic solve_vout(input real b11r, input real b11i, input real b12r, input real b12i,
+                            input real b21r, input real b21i, input real b22r, input real b22i,
+                            input real u1r, input real u1i, input real u2r, input real u2i,
+                            output real vr, output real vi);
+    real p1r, p1i, p2r, p2i, d1r, d1i, d2r, d2i;
+    complex_multiply(b11r, b11i, u2r, u2i, p1r, p1i);
+    complex_multiply(b21r, b21i, u1r, u1i, p2r, p2i);
+    complex_multiply(b11r, b11i, b22r, b22i, d1r, d1i);
+    complex_multiply(b21r, b21i, b12r, b12i, d2r, d2i);
+    complex_divide(p1r - p2r, p1i - p2i, d1r - d2r, d1i - d2i, vr, vi);
+  endtask
+
+  task automatic loop_gain(input real frequency, output real gain_re, output real gain_im);
+    real b11r, b11i, b12r, b12i, b21r, b21i, b22r, b22i, f1r, f1i, f2r, f2i, e1r, e1i, e2r, e2i;
+    real hr, hi, vr, vi;
+    loop_pieces(2.0 * 3.14159265358979 * frequency, b11r, b11i, b12r, b12i, b21r, b21i, b22r, b22i,
+                f1r, f1i, f2r, f2i, e1r, e1i, e2r, e2i, hr, hi);
+    solve_vout(b11r, b11i, b12r, b12i, b21r, b21i, b22r, b22i, f1r, f1i, f2r, f2i, vr, vi);
+    complex_multiply(-vr, -vi, hr, hi, gain_re, gain_im);
+  endtask
+
+  task automatic line_gain(input real frequency, output real gain_re, output real gain_im);
+    real b11r, b11i, b12r, b12i, b21r, b21i, b22r, b22i, f1r, f1i, f2r, f2i, e1r, e1i, e2r, e2i;
+    real hr, hi, c1r, c1i, c2r, c2i;
+    loop_pieces(2.0 * 3.14159265358979 * frequency, b11r, b11i, b12r, b12i, b21r, b21i, b22r, b22i,
+                f1r, f1i, f2r, f2i, e1r, e1i, e2r, e2i, hr, hi);
+
+    // the loop closed, fb = h vout, folded into the vout column
+    complex_multiply(f1r, f1i, hr, hi, c1r, c1i);
+    complex_multiply(f2r, f2i, hr, hi, c2r, c2i);
+    solve_vout(b11r, b11i, b12r - c1r, b12i - c1i, b21r, b21i, b22r - c2r, b22i - c2i,
+               e1r, e1i, e2r, e2i, gain_re, gain_im);
   endtask
 
 endmodule

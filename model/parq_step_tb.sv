@@ -19,9 +19,9 @@ module parq_step_tb;
   parq_undershoot_reader reader ();
 
   initial begin
-    if (!$value$plusargs("vbias=%f", vbias)) vbias = 3.7;
-    if (!$value$plusargs("vin=%f", vin)) vin = 1.8;
-    if (!$value$plusargs("vref=%f", vref)) vref = 0.6;
+    if (!$value$plusargs("vbias=%f", vbias)) $fatal(1, "parq_step_tb: no +vbias");
+    if (!$value$plusargs("vin=%f", vin)) $fatal(1, "parq_step_tb: no +vin");
+    if (!$value$plusargs("vref=%f", vref)) $fatal(1, "parq_step_tb: no +vref");
     vlogic = 1.8;
     vtpin = vbias;
     iload = 10e-6;

@@ -253,20 +253,19 @@ module parq_tmc_tb;
     wait_us(NORMAL_SETTLE_US);
     check_tpin_idle("wrong_key_inverted_tpin");
 
-    // Nonzero padding
-    send_frame(frame(KEY, 6'b0, 2'b10));
-    send_frame(frame(KEY, 6'b000100, 2'b01));
-    check_mode("padding_low_mode", 1'b0, 1'b0);
-    wait_us(NORMAL_SETTLE_US);
-    check_tpin_idle("padding_low_tpin");
-
-    send_frame(frame(KEY, 6'b0, 2'b01));
-    wait_us(PASS_SETTLE_US);
-    send_frame(frame(KEY, 6'b100000, 2'b10));
-    check_mode("padding_high_mode", 1'b0, 1'b0);
+    // Nonzero padding, one bit at a time, from sense-out with the pass-on code and from
+    // pass-on with the sense-out code
+    for (int padding_bit = 0; padding_bit < 6; padding_bit++) begin
+      send_frame(frame(KEY, 6'b0, 2'b10));
+      send_frame(frame(KEY, 6'b1 << padding_bit, 2'b01));
+      check_mode($sformatf("padding_bit_%0d_from_sense_mode", padding_bit), 1'b0, 1'b0);
+      send_frame(frame(KEY, 6'b0, 2'b01));
+      send_frame(frame(KEY, 6'b1 << padding_bit, 2'b10));
+      check_mode($sformatf("padding_bit_%0d_from_pass_mode", padding_bit), 1'b0, 1'b0);
+    end
     wait_us(RETURN_SETTLE_US);
-    check_regulating("padding_high_vout");
-    check_tpin_idle("padding_high_tpin");
+    check_regulating("padding_vout");
+    check_tpin_idle("padding_tpin");
 
     // Short frame: the mode holds until idle clocks complete it with zeros
     send_frame(frame(KEY, 6'b0, 2'b01));

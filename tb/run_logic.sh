@@ -1,10 +1,10 @@
 #!/bin/sh
 # Run one Icarus testbench and print its figure only from a run that ended whole.
-# Usage: tb/run_logic.sh FIGURE TOP SOURCE...
+# Usage: tb/run_logic.sh FIGURE TOP SOURCE... [+PLUSARG...]
 set -u
 
 if [ $# -lt 3 ]; then
-    echo "usage: $0 FIGURE TOP SOURCE..." >&2
+    echo "usage: $0 FIGURE TOP SOURCE... [+PLUSARG...]" >&2
     exit 2
 fi
 figure=$1
@@ -15,25 +15,40 @@ if [ -z "${SIGNOFF_DIR:-}" ] || [ ! -d "$SIGNOFF_DIR" ]; then
     echo "error: SIGNOFF_DIR must name the run folder" >&2
     exit 1
 fi
-for source in "$@"; do
-    if [ ! -f "$source" ]; then
-        echo "error: $source is missing" >&2
-        exit 1
-    fi
+
+# Arguments that start with + go to the simulation. Both lists are split on spaces, so no
+# source path or plusarg may hold one.
+sources=
+plusargs=
+for argument in "$@"; do
+    case $argument in
+        +*) plusargs="$plusargs $argument" ;;
+        *)
+            if [ ! -f "$argument" ]; then
+                echo "error: $argument is missing" >&2
+                exit 1
+            fi
+            sources="$sources $argument"
+            ;;
+    esac
 done
+if [ -z "$sources" ]; then
+    echo "error: no source to compile" >&2
+    exit 1
+fi
 
 image="$SIGNOFF_DIR/$top.vvp"
 log="$SIGNOFF_DIR/$top.log"
 rm -f "$image" "$log"
 
 # Compile
-if ! iverilog -g2012 -Wall -s "$top" -o "$image" "$@"; then
+if ! iverilog -g2012 -Wall -s "$top" -o "$image" $sources; then
     echo "error: $top did not compile" >&2
     exit 1
 fi
 
 # Simulate
-vvp -n "$image" >"$log" 2>&1
+vvp -n "$image" $plusargs >"$log" 2>&1
 status=$?
 
 # The figure must be printed once, as the last line. Anything else is a run that

@@ -43,3 +43,21 @@ def test_missing_run_folder_fails(tmp_path):
     done = run_bench(tmp_path / "absent", "logic_whole_tb", CASES / "logic_whole_tb.sv")
     assert done.returncode != 0
     assert "failures =" not in done.stdout
+
+
+def test_plusargs_reach_the_simulation(tmp_path):
+    done = run_bench(tmp_path, "logic_plusarg_tb", CASES / "logic_plusarg_tb.sv", "+marker")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == "failures = 0"
+
+
+def test_run_without_its_plusarg_fails(tmp_path):
+    done = run_bench(tmp_path, "logic_plusarg_tb", CASES / "logic_plusarg_tb.sv")
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout
+
+
+def test_plusargs_alone_are_no_sources(tmp_path):
+    done = run_bench(tmp_path, "logic_plusarg_tb", "+marker")
+    assert done.returncode != 0
+    assert "no source" in done.stderr

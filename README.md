@@ -53,44 +53,6 @@ test-mode controller is SystemVerilog.
 | controller benches | tb/parq_tmc_tb.sv, tb/parq_tmc_reset_tb.sv | self-checking testbench around the model, and the reset test from unknown and random register states |
 | controller flow | flow/ | the controller through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate |
 
-## Layout
-
-![the drawn core](doc/parq_core.png)
-
-The core (amplifier, driver and pass array) is drawn by layout/parq_core.py, which places
-three blocks, one file each, and wires them with straight met2 and met3 lines. It covers
-122.7 x 342.3 um (41,978 um2, the area figure of `signoff run signoff/core.toml`), most of
-it the amplifier's 100 x 100 um Cc and the 45 x 45 um filter capacitor above it.
-
-| Block | File | Size | Drawn as |
-|---|---|---|---|
-| amplifier | layout/parq_ea.py | 121.3 x 238.2 um | six rows of devices below Cc and the na filter, the Rz replicas in rows of their own, a met3 channel under each row and a met2 trunk for every net on the left; the input pair as an ABBA row |
-| driver | layout/parq_drv.py | 32.9 x 37.4 um | Xsink's 20 fingers and the gate clamps at the bottom, the vbias n-well on top, the two clamp diodes in isolated p-wells over one deep n-well |
-| pass array | layout/parq_pass.py | 32.0 x 57.7 um | 16 rows of 26 lvt fingers with two dummies at each end, in one isolated p-well; the copy and sense pairs point-symmetric in rows 2, 5, 10 and 13 |
-
-The pass array's vin and vout rails are met2 and met3 teeth fed from both sides, with
-side buses in the core. The extraction is capacitance only, so the script prints their
-series resistance from the drawn squares, vias and diffusion contacts (0.1950 ohm for vin
-and 0.1824 ohm for vout), and spice/parq.sp keeps exactly those values, which a test
-checks. `make layout` writes build/gds/parq_core.gds, and `make layout-png` redraws the
-picture.
-
-## Ports
-
-| Port | Range | Function |
-|---|---|---|
-| vbias | 3.3 to 4.2 V | control circuits, deep n-well of the pass array |
-| vin | 1.5 to 1.95 V | pass-device drain |
-| vout | 1.2 V | output, 0 to 30 mA, 0.5 to 4.7 uF off chip with 5 to 500 mOhm ESR |
-| vss | 0 V | ground |
-| vref | 0.6 V | reference from the bench |
-| vlogic | 1.62 to 1.98 V | logic rail of the controller |
-| tm_clk, tm_data, rst_n | vlogic | serial test-mode interface; rst_n has a weak pull-down inside |
-| tpin | vin + 0.3 V to vbias | sinks load/50 in sense-out mode; never above vbias, power-up included, because the test switch's PMOS sits in an n-well on vbias |
-
-The system's power-on reset must hold rst_n low until vlogic is valid, because the
-controller's registers have no defined state before reset.
-
 ## Results
 
 Every row, with its worst figure at each corner (the lowest for a lower limit, the highest
@@ -184,6 +146,44 @@ current into the Rz control (design notes), and the two rows on a release that w
 open. The reasons are in signoff/pending. The datasheet for an integrator is
 doc/datasheet.md, with its curves drawn by doc/plot_datasheet.py.
 
+## Layout
+
+![the drawn core](doc/parq_core.png)
+
+The core (amplifier, driver and pass array) is drawn by layout/parq_core.py, which places
+three blocks, one file each, and wires them with straight met2 and met3 lines. It covers
+122.7 x 342.3 um (41,978 um2, the area figure of `signoff run signoff/core.toml`), most of
+it the amplifier's 100 x 100 um Cc and the 45 x 45 um filter capacitor above it.
+
+| Block | File | Size | Drawn as |
+|---|---|---|---|
+| amplifier | layout/parq_ea.py | 121.3 x 238.2 um | six rows of devices below Cc and the na filter, the Rz replicas in rows of their own, a met3 channel under each row and a met2 trunk for every net on the left; the input pair as an ABBA row |
+| driver | layout/parq_drv.py | 32.9 x 37.4 um | Xsink's 20 fingers and the gate clamps at the bottom, the vbias n-well on top, the two clamp diodes in isolated p-wells over one deep n-well |
+| pass array | layout/parq_pass.py | 32.0 x 57.7 um | 16 rows of 26 lvt fingers with two dummies at each end, in one isolated p-well; the copy and sense pairs point-symmetric in rows 2, 5, 10 and 13 |
+
+The pass array's vin and vout rails are met2 and met3 teeth fed from both sides, with
+side buses in the core. The extraction is capacitance only, so the script prints their
+series resistance from the drawn squares, vias and diffusion contacts (0.1950 ohm for vin
+and 0.1824 ohm for vout), and spice/parq.sp keeps exactly those values, which a test
+checks. `make layout` writes build/gds/parq_core.gds, and `make layout-png` redraws the
+picture.
+
+## Ports
+
+| Port | Range | Function |
+|---|---|---|
+| vbias | 3.3 to 4.2 V | control circuits, deep n-well of the pass array |
+| vin | 1.5 to 1.95 V | pass-device drain |
+| vout | 1.2 V | output, 0 to 30 mA, 0.5 to 4.7 uF off chip with 5 to 500 mOhm ESR |
+| vss | 0 V | ground |
+| vref | 0.6 V | reference from the bench |
+| vlogic | 1.62 to 1.98 V | logic rail of the controller |
+| tm_clk, tm_data, rst_n | vlogic | serial test-mode interface; rst_n has a weak pull-down inside |
+| tpin | vin + 0.3 V to vbias | sinks load/50 in sense-out mode; never above vbias, power-up included, because the test switch's PMOS sits in an n-well on vbias |
+
+The system's power-on reset must hold rst_n low until vlogic is valid, because the
+controller's registers have no defined state before reset.
+
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45,
@@ -193,6 +193,11 @@ kit under `$PDK_ROOT`. `signoff run` prints one verdict on its
 last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending.
 
+A fresh machine with those tools needs three more packages before `make test` works: make
+and patch from Debian, and pytest from PyPI. `.ci/run` installs them
+(`apt-get install make patch`, `python3 -m pip install pytest`), checks that every tool above
+is on the path, and then calls `make test`.
+
 | Command | What it does |
 |---|---|
 | `make` | builds the controller for co-simulation and runs the whole-circuit bench at tt, printing its figures |
@@ -200,6 +205,7 @@ failed is on the list of open items in signoff/pending.
 | `make BENCH CORNER=ss_cold` | one bench (function, iq, dropout, load_step, loop, holder_loop, accuracy, psrr, sense, startup_bias_first, startup_vin_first, bias_startup, ratios, pass_on, vlogic_late, vin_absent, collapse, model, logic, logic_reset) at one corner |
 | `make signoff` | the whole sign-off alone, after drawing the core |
 | `make layout` | draws the core into build/gds/parq_core.gds |
+| `make extracted` | extracts the core with Magic (`signoff extract`) and merges its parallel fingers into build/extracted/parq_core_merged.spice, the netlist that the sign-off simulates |
 | `make datasheet-plots` | redraws the datasheet's curves in doc/ from the last `signoff run` of signoff/parq.toml |
 | `make flow` | takes the controller through the stock OpenROAD flow in build/flow and prints its violations and slack |
 | `make block-bias` | one block's own bench by hand (bias, div, pass, adapt, rz, pwell, tmc) |

@@ -380,3 +380,77 @@ a long hold and the device ratings (4.96 V at most) harmless.
        PMOS of the cell now has its n-well on its source.
      - the specification's vout_high row (the accuracy bench steps Vbias from 3.3 to
        4.2 V and back)
+
+Review of the third landing: the model
+--------------------------------------
+
+The model was run against the transistors on cases that its own rows did not compare, in
+Icarus decks with the model bench's fitted parameters at tt, against `signoff sim
+signoff/parq.toml dropout --corner tt` and the README's figures (Y1 to Y5). Figures in the
+fix column are from the whole run G of the README (the extracted core with merged fingers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Y1
+     - The model's dropout was 119.7 mV against the transistors' 74.8 mV at tt. Its
+       series resistance was fitted in saturation at about 0.83 V of drive and at the
+       corner's Vbias, so at the transistors' dropout point the pass law gave 16.9 mA
+       instead of 30 mA.
+     - serious
+     - Fixed. The pass law (EKV with a mobility term and a series resistance) is fitted
+       jointly over the follower sweep and two triode sweeps, at the clamp and at 1 V of
+       drive, with Vbias at the dropout row's 3.3 V. At the transistors' dropout point it
+       now gives 28.7 mA, and the model's dropout is 62.6, 58.4 and 72.5 mV against 74.8,
+       75.1 and 80.6 mV (tt, ss_cold, ff_hot).
+     - row model_dropout (16.4, 22.2 and 10.1 % apart, at most 25 %)
+   * - Y2
+     - The model had no line path. At 1 mA its output read 1.201870 V at every Vin from
+       1.5 to 1.95 V, because the pass law had no output conductance in saturation, and
+       its loop gain was inflated by the same missing term.
+     - serious
+     - Fixed. A drain-induced threshold shift (pass_dibl) is fitted from follower sweeps
+       at two Vin, and the gate's coupling to vin through Cgd is modelled. The output
+       conductance at 1 mA is 454 uS against the transistors' 453 uS at tt.
+     - row model_psrr (0.65, 0.93 and 0.43 dB apart at 1 kHz, at most 6 dB)
+   * - Y3
+     - The logic bench ran parq_model on the parameters typed into its source, so a
+       change to the circuit would have left it checking pass-on and sense-out against a
+       stale model.
+     - serious
+     - Fixed. The typed-in values are gone and the model stops when +params is missing.
+       The logic bench fits the model first through the model bench's own block decks
+       (`model/model_bench.py fit`, at tt), then runs the controller's testbench on it.
+     - row logic_bench (0 failures); tests/test_model.py runs the model without +params
+   * - Y4
+     - The model's phase margin was never compared with the transistors': 55.9 degrees
+       at tt where the loop bench gave 49.9, and 45.5 at ff_hot against 50.2.
+     - moderate
+     - Fixed. Opening the transistors' loop showed two paths that the model lacked: cz's
+       rest point moving with the Rz control current behind the na filter, and an
+       amplifier output conductance that grows more slowly than its tail. Both are in
+       the model now. The model bench simulates the transistors' loop at their worst case
+       of the locked grid at each corner (30 uA with 2.2, 3.3 and 1 uF and 5 mOhm) and
+       prints the two margins, 44.36 against 40.60, 42.60 against 40.61 and 45.60
+       against 40.90 degrees. The datasheet gives the model's worst margin as a model
+       figure only. The model now finds the loop's dip at 30 uA as the transistors do, so
+       model_pm_worst misses with phase_margin and is listed.
+     - row model_pm_error (3.76, 1.99 and 4.70 degrees, at most 5); rows model_pm_worst
+       and phase_margin (open, listed in signoff/pending)
+   * - Y5
+     - The logic bench checked two padding patterns, and a controller that ignored one
+       padding bit passed it. A failed fit of ea_ispec fell back to 1 A. The model
+       bench's transistor step did not check that it started on the regulated branch.
+     - minor
+     - Fixed. The testbench sets each of the six padding bits alone, once from
+       sense-out with the pass-on code and once from pass-on with the sense-out code, and
+       a controller that ignores bit 0 or bit 5 fails it. The fit raises
+       FitError, and every transistor deck in the model bench stops the bench when its
+       start lies outside 1.2 V plus or minus 2.5 %.
+     - row logic_bench; tests/test_model.py and tests/test_logic_bench.py

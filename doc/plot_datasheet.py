@@ -115,8 +115,12 @@ def netlist_source(folder):
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise DataError(f"{cells}: missing")
-    if "parq_core, extracted by Magic" in cells.read_text():
+    text = cells.read_text()
+    if "parq_core, extracted by Magic" in text:
         return "extracted core, other blocks as schematics"
+    # the project's netlist is Magic's with the parallel fingers merged
+    if "parq_core, extracted by the project" in text:
+        return "extracted core with merged fingers, other blocks as schematics"
     return "schematics"
 
 

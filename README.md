@@ -56,95 +56,143 @@ test-mode controller is SystemVerilog.
 ## Results
 
 Every row, with its worst figure at each corner (the lowest for a lower limit, the highest
-for an upper one). The amplifier, driver and pass array are simulated as the core extracted
-from its layout (Magic's netlist, capacitance only, with the rails' resistance from the
-layout script in spice/parq.sp), and the other blocks as schematics. signoff's own table
-(spec/table.md) marks these rows "met on the schematic", and its log notes which blocks ran
-from their SPICE netlists with no layout extracted.
-The model's parameters are fitted at each corner from block simulations of the same netlists.
-vout_low and vout_high give the 3 sigma figure of 30 samples, sense_error and
-phase_margin_mismatch the worst of their samples. A dash is a corner that the row does not
-name. The runs are:
-
-| Run | Command | Circuit |
-|---|---|---|
-| A | `signoff run signoff/parq.toml -v`, 25 December 2026 | commit 3c8ecd1, with the benches' earlier three operating-point tries |
-| B | `signoff sim signoff/parq.toml loop --corner C`, and `psrr holder_loop` likewise, at each corner | commit 3c8ecd1 |
-| C | `signoff sim signoff/parq.toml model --corner C` at each corner | commit 3c8ecd1 and the model as committed after it |
-| D | `signoff sim signoff/parq.toml logic logic_reset --corner tt` and `... flow --corner tt` | the controller as committed |
-| F | `signoff sim signoff/parq.toml pass_on --corner C --samples 10` at each corner | commit 3c8ecd1 |
-
-Run A ended in SIGNOFF FAIL, because one ss_cold mismatch sample of the loop bench landed on
-a false branch in all three of its operating-point tries, and the model, logic and flow
-benches did not exist yet. Run B, with the fourth try, judged every sample.
+for an upper one), from run G: `.ci/run` on a fresh clone of commit 47e8986 with an empty
+HOME, 25 December 2026, which ran the project's tests and then `signoff run` whole on
+signoff/core.toml (SIGNOFF PASS) and signoff/parq.toml (SIGNOFF OPEN, with only the rows of
+signoff/pending failing). The amplifier, driver and pass array are simulated as the core
+extracted from its layout: Magic's netlist, capacitance only, with the parallel fingers of
+the pass array and of the pull-down merged into one kit instance each
+(layout/merge_fingers.py) and the rails' resistance from the layout script in
+spice/parq.sp. The other blocks are schematics. signoff's own table (spec/table.md) marks
+these rows "met on the schematic", and its log notes which blocks ran from their SPICE
+netlists with no layout extracted. The model's parameters are fitted at each corner from
+block simulations of the same netlists. vout_low and vout_high give the 3 sigma figure of 30
+samples, and sense_error, pass_on_vgs_mismatch and phase_margin_mismatch the worst of their
+samples. A dash is a corner that the row does not name.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| function_tt | at most 2.5 % | 1.12 | – | – | extracted core, A |
-| function | at most 2.5 % | 1.12 | 1.061 | 1.1 | extracted core, A |
-| iq | at most 2 uA | 0.606 | – | – | extracted core, A |
-| dropout | at most 200 mV | 74.8 | 75.1 | 80.6 | extracted core, A |
-| undershoot | at most 150 mV | 69.4 | 71.0 | 68.8 | extracted core, A |
-| phase_margin | at least 45 deg | 49.9 | 47.5 | 50.2 | extracted core, B |
-| vout_low | at least 1.17 V | 1.1917 | 1.1915 | 1.1909 | extracted core, A |
-| vout_high | at most 1.23 V | 1.2198 | 1.2198 | 1.2202 | extracted core, A |
-| psrr_1k | at least 45 dB | 60.0 | 56.0 | 61.6 | extracted core, B |
-| sense_error | at most 20 % | 12.5 | 13.5 | 11.0 | extracted core, A |
-| iq_stretch | at most 1.2 uA | 0.606 | – | – | extracted core, A |
-| psrr_100k | at least 20 dB | 60.9 | 59.0 | 62.2 | extracted core, B |
-| startup_bias_first_vgs | at most 1.95 V | 0.878 | 0.884 | 0.879 | extracted core, A |
-| startup_vin_first_vgs | at most 1.95 V | 0.847 | 0.832 | 0.792 | extracted core, A |
-| startup_bias_first_vout | at most 2.5 % | 0.0476 | 0.0446 | 0.155 | extracted core, A |
-| startup_vin_first_vout | at most 2.5 % | 0.0476 | 0.0446 | 0.155 | extracted core, A |
-| bias_startup | at least 20 nA | 50.2 | 39.4 | 68.2 | extracted core, A |
-| holder_phase_margin | at least 45 deg | 71.0 | 67.0 | 89.1 | extracted core, B |
-| model_undershoot | at most 25 % | 7.94 | 8.01 | 5.26 | model and extracted core, C |
-| model_grid | at least 84  | 84.0 | 84.0 | 84.0 | model, C |
-| logic_bench | at most 0  | 0 | – | – | RTL with the model, D |
-| logic_reset | at most 0  | 0 | – | – | RTL with the model, D |
-| flow_violations | at most 0  | 0 | – | – | routed controller, D |
-| flow_setup_slack | at least 0 ns | 5.71 | – | – | routed controller, D |
-| flow_hold_slack | at least 0 ns | 0.109 | – | – | routed controller, D |
+| function_tt | at most 2.5 % | 1.124 | – | – | extracted core, G |
+| function | at most 2.5 % | 1.124 | 1.065 | 1.102 | extracted core, G |
+| iq | at most 2 uA | 0.6036 | – | – | extracted core, G |
+| dropout | at most 200 mV | 74.84 | 75.08 | 80.58 | extracted core, G |
+| undershoot | at most 150 mV | 69.4 | 71.01 | 68.85 | extracted core, G |
+| phase_margin | at least 45 deg | 44.36, missed | 42.6, missed | 45.6 | extracted core, G |
+| vout_low | at least 1.17 V | 1.1935 | 1.1930 | 1.1927 | extracted core, G |
+| vout_high | at most 1.23 V | 1.2202 | 1.2203 | 1.2206 | extracted core, G |
+| psrr_1k | at least 45 dB | 59.96 | 55.99 | 61.65 | extracted core, G |
+| sense_error | at most 20 % | 13.19 | 14.02 | 12.01 | extracted core, G |
+| iq_stretch | at most 1.2 uA | 0.6036 | – | – | extracted core, G |
+| psrr_100k | at least 20 dB | 60.9 | 58.96 | 62.22 | extracted core, G |
+| startup_bias_first_vgs | at most 1.95 V | 0.8783 | 0.8838 | 0.8786 | extracted core, G |
+| startup_vin_first_vgs | at most 1.95 V | 0.8475 | 0.832 | 0.7918 | extracted core, G |
+| startup_bias_first_vout | at most 2.5 % | 0.04756 | 0.04464 | 0.1549 | extracted core, G |
+| startup_vin_first_vout | at most 2.5 % | 0.04756 | 0.04464 | 0.1549 | extracted core, G |
+| bias_startup | at least 20 nA | 50.16 | 39.36 | 68.17 | extracted core, G |
+| holder_phase_margin | at least 45 deg | 70.99 | 66.99 | 89.09 | extracted core, G |
+| model_undershoot | at most 25 % | 22.38 | 21.85 | 22.51 | model and extracted core, G |
+| model_grid | at least 165 | 165 | 165 | 165 | model, G |
+| logic_bench | at most 0 | 0 | – | – | RTL with the model, G |
+| logic_reset | at most 0 | 0 | – | – | RTL, G |
+| flow_violations | at most 0 | 0 | – | – | routed controller, G |
+| flow_setup_slack | at least 0 ns | 5.71 | – | – | routed controller, G |
+| flow_hold_slack | at least 0 ns | 0.109 | – | – | routed controller, G |
 
-Rows of the project's own, for the design review's findings (doc/design_review.rst) and the
-model's worst case over the grid:
+Rows of the project's own, for the design review's findings (doc/design_review.rst), the
+operating points of the benches that start from one, and the model against the transistors:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| copy_drain | at most 20 mV | 2.25 | 0.965 | 3.92 | extracted core, A |
-| pass_on_vgs | at most 1.95 V | 1.4444 | 1.3098 | 1.3224 | extracted core, A |
-| pass_on_vgs_mismatch | at most 1.95 V | 1.454 | 1.343 | 1.333 | extracted core, F |
-| startup_bias_first_overshoot | at most 30 mV | 9.13 | 7 | 11.5 | extracted core, A |
-| startup_vin_first_overshoot | at most 30 mV | 9.13 | 7 | 11.6 | extracted core, A |
-| startup_bias_first_copy_vds | at most 1.95 V | 0.6 | 0.464 | 0.75 | extracted core, A |
-| startup_bias_first_sense_vds | at most 1.95 V | 0.336 | 0.271 | 0.356 | extracted core, A |
-| startup_vin_first_copy_vds | at most 1.95 V | 0.6 | 0.45 | 0.75 | extracted core, A |
-| startup_vin_first_sense_vds | at most 1.95 V | 0.193 | 0.27 | 0.0397 | extracted core, A |
-| vin_absent_current | at most 2 uA | 0.539 | 0.422 | 0.799 | extracted core, A |
-| collapse_gate_vin | at most 1.95 V | 1.6237 | 1.6798 | 1.5439 | extracted core, A |
-| probe_ringing | at most 2 mV | 16.8, missed | 7.52, missed | 18.6, missed | extracted core, A |
-| vlogic_late_mode | at most 0.5 V | 0.182 | 0.259 | 0.116 | extracted core, A |
-| vlogic_late_vout | at most 2.5 % | 0.0476 | 0.0446 | 0.155 | extracted core, A |
-| release_recovery | at most 5 mV | 25.5, missed | 27.4, missed | 4.71 | extracted core, A |
-| phase_margin_sink | at least 45 deg | 74.3 | 73.6 | 70.8 | extracted core, B |
-| loop_operating_point | at most 2.5 % | 0.278 | 0.166 | 0.452 | extracted core, B |
-| loop_operating_point_mismatch | at most 2.5 % | 0.66 | 0.832 | 0.844 | extracted core, B |
-| holder_operating_point | at most 2.5 % | 0.278 | 0.166 | 0.452 | extracted core, B |
-| psrr_operating_point | at most 2.5 % | 0.0475 | 0.045 | 0.155 | extracted core, B |
-| dropout_operating_point | at most 2.5 % | 0.147 | 0.157 | 0.152 | extracted core, A |
-| phase_margin_mismatch | at least 45 deg | 31.5, missed | 30.5, missed | 37.0, missed | extracted core, B |
-| model_undershoot_worst | at most 150 mV | 124.7 | 133.3 | 98.7 | model, C |
-| model_pm_worst | at least 45 deg | 55.9 | 58.0 | 45.5 | model, C |
+| copy_drain | at most 20 mV | 2.252 | 0.9654 | 3.923 | extracted core, G |
+| pass_on_vgs | at most 1.95 V | 1.444 | 1.31 | 1.322 | extracted core, G |
+| pass_on_vgs_mismatch | at most 1.95 V | 1.471 | 1.338 | 1.349 | extracted core, G |
+| startup_bias_first_overshoot | at most 30 mV | 9.181 | 7.028 | 11.64 | extracted core, G |
+| startup_vin_first_overshoot | at most 30 mV | 9.132 | 6.998 | 11.57 | extracted core, G |
+| startup_bias_first_copy_vds | at most 1.95 V | 0.6004 | 0.4646 | 0.7503 | extracted core, G |
+| startup_bias_first_sense_vds | at most 1.95 V | 0.3364 | 0.2714 | 0.3563 | extracted core, G |
+| startup_vin_first_copy_vds | at most 1.95 V | 0.6004 | 0.4504 | 0.7503 | extracted core, G |
+| startup_vin_first_sense_vds | at most 1.95 V | 0.1927 | 0.2683 | 0.03886 | extracted core, G |
+| vin_absent_current | at most 2 uA | 0.5387 | 0.422 | 0.7994 | extracted core, G |
+| collapse_gate_vin | at most 1.95 V | 1.624 | 1.679 | 1.544 | extracted core, G |
+| probe_ringing | at most 2 mV | 16.85, missed | 7.519, missed | 18.58, missed | extracted core, G |
+| vlogic_late_mode | at most 0.5 V | 0.1811 | 0.2577 | 0.1155 | extracted core, G |
+| vlogic_late_vout | at most 2.5 % | 0.04756 | 0.04455 | 0.1549 | extracted core, G |
+| release_recovery | at most 5 mV | 25.54, missed | 27.37, missed | 4.709 | extracted core, G |
+| phase_margin_sink | at least 45 deg | 74.35 | 73.61 | 70.78 | extracted core, G |
+| loop_operating_point | at most 2.5 % | 0.2783 | 0.1658 | 0.4517 | extracted core, G |
+| loop_operating_point_mismatch | at most 2.5 % | 1.092 | 0.9242 | 1.248 | extracted core, G |
+| holder_operating_point | at most 2.5 % | 0.2783 | 0.1658 | 0.4517 | extracted core, G |
+| psrr_operating_point | at most 2.5 % | 0.0475 | 0.045 | 0.155 | extracted core, G |
+| dropout_operating_point | at most 2.5 % | 0.1472 | 0.1569 | 0.1522 | extracted core, G |
+| load_step_operating_point | at most 2.5 % | 0.2164 | 0.05608 | 0.4059 | extracted core, G |
+| iq_operating_point | at most 2.5 % | 0.2785 | 0.1136 | 0.4515 | extracted core, G |
+| sense_operating_point | at most 2.5 % | 0.3371 | 0.2665 | 0.4207 | extracted core, G |
+| ratios_operating_point | at most 2.5 % | 0.04609 | 0.04465 | 0.1526 | extracted core, G |
+| pass_on_operating_point | at most 2.5 % | 0.1325 | 0.1515 | 0.1487 | extracted core, G |
+| pass_on_operating_point_mismatch | at most 2.5 % | 0.1381 | 0.1526 | 0.156 | extracted core, G |
+| collapse_operating_point | at most 2.5 % | 0.2784 | 0.1657 | 0.4515 | extracted core, G |
+| phase_margin_mismatch | at least 45 deg | 43.49, missed | 43.32, missed | 45.8 | extracted core, G |
+| model_undershoot_worst | at most 150 mV | 107.1 | 116.3 | 85.8 | model, G |
+| model_pm_worst | at least 45 deg | 40.6, missed | 40.61, missed | 40.9, missed | model, G |
+| model_dropout | at most 25 % | 16.39 | 22.23 | 10.05 | model and extracted core, G |
+| model_psrr | at most 6 dB | 0.6459 | 0.9311 | 0.4262 | model and extracted core, G |
+| model_pm_error | at most 5 deg | 3.764 | 1.989 | 4.703 | model and extracted core, G |
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, which ended in SIGNOFF
-PASS on 25 December 2026 at commit 3c8ecd1: zero DRC errors in KLayout and Magic, an LVS
-match, its extraction, the planted layout fault caught by LVS, and dropout on the extracted
-core at 74.8, 75.1 and 80.6 mV (tt, ss_cold, ff_hot; limit 200 mV).
+PASS in run G: zero DRC errors in KLayout and Magic, an LVS match, its extraction, the
+planted layout fault caught by LVS, and dropout on Magic's netlist of the core at 74.8, 75.1
+and 80.6 mV (tt, ss_cold, ff_hot; limit 200 mV). The three other planted faults were caught
+in run G as well.
 
-Missed now: phase_margin_mismatch, through a second path from the output capacitor's
-current into the Rz control (design notes), and the two rows on a release that were already
-open. The reasons are in signoff/pending. The datasheet for an integrator is
-doc/datasheet.md, with its curves drawn by doc/plot_datasheet.py.
+Missed now, each listed in signoff/pending with its reason:
+- phase_margin, at 30 uA with 1 to 4.7 uF, since the locked grid added half-decade loads
+  and 3.3 uF, and model_pm_worst, where the model finds the same dip;
+- phase_margin_mismatch, through a second path from the output capacitor's current into
+  the Rz control (design notes);
+- release_recovery and probe_ringing, the two rows on a release that were already open.
+
+The datasheet for an integrator is doc/datasheet.md, with its curves drawn by
+doc/plot_datasheet.py.
+
+### CI time
+
+Run G took 12 min 31 s of wall time and 57 CPU-minutes (3294 s user and 122 s system, by
+`/usr/bin/time -v bash .ci/run`) on 8 cores with nothing else running. The table gives each
+bench's share of those CPU-seconds, summed over its run folders from the first file written
+to the last (one ngspice thread a run, so a folder's span is its CPU time; the model bench
+runs two decks at a time, so its span is below its CPU time). The spans have one-second
+resolution, which rounds the loop's 741 short runs down.
+
+| Bench | Runs | CPU s | Share |
+|---|---|---|---|
+| loop | 741 | 834 | 24.4 % |
+| model | 3 | 519 | 15.2 % |
+| accuracy | 90 | 324 | 9.5 % |
+| load_step | 12 | 216 | 6.3 % |
+| startup_vin_first | 30 | 169 | 4.9 % |
+| sense | 30 | 130 | 3.8 % |
+| pass_on | 33 | 129 | 3.8 % |
+| startup_bias_first | 30 | 85 | 2.5 % |
+| flow | 1 | 75 | 2.2 % |
+| logic | 1 | 64 | 1.9 % |
+| collapse | 12 | 48 | 1.4 % |
+| function | 3 | 21 | 0.6 % |
+| dropout | 3 | 15 | 0.4 % |
+| holder_loop | 12 | 13 | 0.4 % |
+| ratios | 3 | 9 | 0.3 % |
+| vlogic_late | 3 | 7 | 0.2 % |
+| vin_absent | 3 | 5 | 0.1 % |
+| iq | 3 | 5 | 0.1 % |
+| psrr | 3 | 4 | 0.1 % |
+| bias_startup | 3 | 3 | 0.1 % |
+| logic_reset | 1 | 1 | 0.0 % |
+| everything else: the planted faults (292 s of wall time for the model at three corners in a copy, 47 s for the logic bench, 11 s for iq), the unit tests (76 s), signoff/core.toml, the layout, the extraction and the packages | | 740 | 21.7 % |
+
+Before this change `signoff run signoff/parq.toml` alone took 54 min of wall time and 334
+CPU-minutes on the same machine, with other work running beside it (25 December 2026, on
+commit 28cd0e7 with the lock's 165-case grid). Most of the saving is the merged netlist,
+which runs about three times faster than one device a finger, and the rest is the transient
+benches' own largest steps and operating-point starts (design notes, CI time).
 
 ## Layout
 

@@ -72,47 +72,54 @@ The figures below come from three corners:
 
 Typical is the tt figure, and minimum and maximum are the extremes over the three corners.
 Where a row sweeps load, capacitor or ESR, each corner contributes its worst case. The core
-is simulated as extracted from its layout (Magic, capacitance only, with the rails' series
-resistance from the layout script), and the other blocks as schematics. The runs are listed
-under Runs below.
+is simulated as extracted from its layout (Magic, capacitance only, with the parallel fingers
+merged into one kit instance each and the rails' series resistance from the layout script),
+and the other blocks as schematics. The runs are listed under Runs below.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source, run |
 |---|---|---|---|---|---|---|---|
-| quiescent current | no load, vbias plus vin, tt only | | 0.606 | | at most 2 (1.2 stretch) | uA | extracted core, A |
-| dropout | 30 mA, vbias 3.3 V, vout 2 % low | 74.8 | 74.8 | 80.6 | at most 200 | mV | extracted core, A |
-| output voltage, low side | line, load, 3 sigma of 30 mismatch samples | 1.1909 | 1.1917 | | at least 1.17 | V | extracted core, A |
-| output voltage, high side | line, load, 3 sigma of 30 mismatch samples | | 1.2198 | 1.2202 | at most 1.23 | V | extracted core, A |
-| settled output error | power-up, then loads from 0 to 30 mA | 1.061 | 1.12 | 1.12 | at most 2.5 | % | extracted core, A |
-| undershoot | 10 uA to 30 mA in 1 us, 1 uF, 5 mOhm | 68.8 | 69.4 | 71.0 | at most 150 | mV | extracted core, A |
-| phase margin | 0 to 30 mA, 0.5 to 4.7 uF, 5 to 500 mOhm | 47.5 | 49.9 | 50.2 | at least 45 | deg | extracted core, B |
-| phase margin, sinking | 2 uA into vout, 0.5 and 4.7 uF | 70.8 | 74.3 | 74.3 | at least 45 | deg | extracted core, B |
-| Vin rejection at 1 kHz | 1 mA, 1 uF | 56.0 | 60.0 | 61.6 | at least 45 | dB | extracted core, B |
-| Vin rejection at 100 kHz | 1 mA, 1 uF | 59.0 | 60.9 | 62.2 | at least 20 (stretch) | dB | extracted core, B |
-| sense-out error | tpin current against load/50, 1 to 30 mA, mismatch | 11.0 | 12.5 | 13.5 | at most 20 | % | extracted core, A |
-| pass gate-source voltage in pass-on | vin 1.5 and 1.95 V | 1.3098 | 1.4444 | 1.4444 | at most 1.95 | V | extracted core, A |
-| start-up overshoot | either rail first, 0 to 1 mA, 0.5 to 4.7 uF | 7 | 9.13 | 11.6 | at most 30 | mV | extracted core, A |
-| vbias current with vin absent | vin at 0 V | 0.422 | 0.539 | 0.799 | at most 2 | uA | extracted core, A |
-| bias current after start-up | fast and slow vbias ramps from zero | 39.4 | 50.2 | 68.2 | at least 20 | nA | extracted core, A |
+| quiescent current | no load, vbias plus vin, tt only | | 0.604 | | at most 2 (1.2 stretch) | uA | extracted core, G |
+| dropout | 30 mA, vbias 3.3 V, vout 2 % low | 74.8 | 74.8 | 80.6 | at most 200 | mV | extracted core, G |
+| output voltage, low side | line, load, 3 sigma of 30 mismatch samples | 1.1927 | 1.1935 | | at least 1.17 | V | extracted core, G |
+| output voltage, high side | line, load, 3 sigma of 30 mismatch samples | | 1.2202 | 1.2206 | at most 1.23 | V | extracted core, G |
+| settled output error | power-up, then loads from 0 to 30 mA | 1.065 | 1.124 | 1.124 | at most 2.5 | % | extracted core, G |
+| undershoot | 10 uA to 30 mA in 1 us, 1 uF, 5 mOhm | 68.9 | 69.4 | 71.0 | at most 150 | mV | extracted core, G |
+| phase margin, sinking | 2 uA into vout, 0.5 and 4.7 uF | 70.8 | 74.35 | 74.35 | at least 45 | deg | extracted core, G |
+| Vin rejection at 1 kHz | 1 mA, 1 uF | 56.0 | 60.0 | 61.6 | at least 45 | dB | extracted core, G |
+| Vin rejection at 100 kHz | 1 mA, 1 uF | 59.0 | 60.9 | 62.2 | at least 20 (stretch) | dB | extracted core, G |
+| sense-out error | tpin current against load/50, 1 to 30 mA, mismatch | 12.0 | 13.2 | 14.0 | at most 20 | % | extracted core, G |
+| pass gate-source voltage in pass-on | vin 1.5 and 1.95 V, with mismatch | 1.338 | 1.471 | 1.471 | at most 1.95 | V | extracted core, G |
+| start-up overshoot | either rail first, 0 to 1 mA, 0.5 to 4.7 uF | 7.0 | 9.18 | 11.6 | at most 30 | mV | extracted core, G |
+| vbias current with vin absent | vin at 0 V | 0.422 | 0.539 | 0.799 | at most 2 | uA | extracted core, G |
+| bias current after start-up | fast and slow vbias ramps from zero | 39.4 | 50.2 | 68.2 | at least 20 | nA | extracted core, G |
 
-Three rows are run and still missed. They stand as open items in the sign-off, each with at
-least three attempts recorded in the design notes, and an integrator should plan around them:
+Five rows are run and still missed. They stand as open items in the sign-off, and an
+integrator should plan around them:
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | Source, run |
 |---|---|---|---|---|---|---|---|
-| phase margin with mismatch | worst of ten samples over the load and capacitor grid | 31.5 | 30.5 | 37.0 | at least 45 | deg | extracted core, B |
-| release recovery | output 1 ms after a 30 mA to 10 uA release | 25.5 | 27.4 | 4.71 | at most 5 | mV | extracted core, A |
-| probe ringing | ringing 20 to 50 us after a 100 uA probe step | 16.8 | 7.52 | 18.6 | at most 2 | mV | extracted core, A |
+| phase margin | 0 to 30 mA in half decades, 0.5 to 4.7 uF, 5 to 500 mOhm | 44.36 | 42.6 | 45.6 | at least 45 | deg | extracted core, G |
+| phase margin with mismatch | worst of ten samples at 0, 10 uA, 1 mA and 30 mA, 0.5 and 4.7 uF | 43.49 | 43.32 | 45.8 | at least 45 | deg | extracted core, G |
+| release recovery | output 1 ms after a 30 mA to 10 uA release | 25.5 | 27.4 | 4.71 | at most 5 | mV | extracted core, G |
+| probe ringing | ringing 20 to 50 us after a 100 uA probe step | 16.8 | 7.52 | 18.6 | at most 2 | mV | extracted core, G |
+| model phase margin | the model over the 165-case grid | 40.6 | 40.6 | 40.9 | at least 45 | deg | model, G |
 
-The margin with mismatch falls through a second path from the output capacitor's current into
-the Rz control, and is worst at 10 uA with 4.7 uF. After a release from 30 mA the output stays
-above its regulated value for longer than the row allows with 4.7 uF, and the probe ringing
-is worst with 0.5 uF.
+The loop's margin dips at 30 uA, where the half-decade loads of the grid now look, and is
+worst there with 1 to 4.7 uF. With mismatch it falls further through a second path from the
+output capacitor's current into the Rz control, and is worst at 10 uA with 4.7 uF. The model
+finds the same dip. After a release from 30 mA the output stays above its regulated value for
+longer than the row allows with 4.7 uF, and the probe ringing is worst with 0.5 uF. The
+release and probe rows carry three or more recorded attempts in the design notes, and the
+two margin rows wait for a change of the compensation.
 
 The real-number model of the whole regulator is fitted at each corner from block simulations
-of the same netlists. It matches the transistors' undershoot within 7.94, 8.01 and 5.26 %
-(tt, ss_cold, ff_hot, limit 25 %, run C). Over the full load and capacitor grid it gives
-undershoots of at most 124.7, 133.3 and 98.7 mV and phase margins of at least 55.9, 58.0 and
-45.5 degrees (model, run C). These are model figures and sign off nothing on their own.
+of the same netlists. It matches the transistors' undershoot within 22.4, 21.9 and 22.5 %
+(tt, ss_cold, ff_hot, limit 25 %), their dropout within 16.4, 22.2 and 10.1 % (limit 25 %),
+their Vin rejection at 1 kHz within 0.65, 0.93 and 0.43 dB (limit 6 dB), and their phase
+margin at their worst grid case within 3.8, 2.0 and 4.7 degrees (limit 5 degrees), all in
+run G. Over the 165-case grid it gives undershoots of at most 107.1, 116.3 and 85.8 mV and a
+worst phase margin of 40.6, 40.6 and 40.9 degrees (model, run G). These are model figures
+and sign off nothing on their own.
 
 ## Typical curves
 
@@ -121,25 +128,25 @@ last sign-off run), and each names its source and run at its foot.
 
 ![Load step at the three corners](parq_load_step.png)
 
-The load step from 10 uA to 30 mA with 1 uF and 5 mOhm, at the three corners, from run E.
+The load step from 10 uA to 30 mA with 1 uF and 5 mOhm, at the three corners, from run G.
 
 ![Loop gain at the worst case of the phase margin](parq_loop.png)
 
-The loop gain at the worst case of the phase margin (ss_cold, 100 uA, 2.2 uF, 5 mOhm), from
-run E. The dotted line marks the 0 dB crossing.
+The loop gain at the worst case of the phase margin (ss_cold, 30 uA, 3.3 uF, 5 mOhm), from
+run G. The dotted line marks the 0 dB crossing.
 
 ![Vin rejection at the three corners](parq_psrr.png)
 
-Rejection of vin at 1 mA and 1 uF from 10 Hz to 10 MHz, from run E.
+Rejection of vin at 1 mA and 1 uF from 10 Hz to 10 MHz, from run G.
 
 ![Dropout at the three corners](parq_dropout.png)
 
 vout against vin at 30 mA and vbias 3.3 V, as vin ramps down from 1.8 V at 0.4 V/ms, from
-run E.
+run G.
 
 ![Quiescent current](parq_iq.png)
 
-The quiescent current at no load, from run E. The specification asks for this row at tt
+The quiescent current at no load, from run G. The specification asks for this row at tt
 alone, so the other two corners have no bar.
 
 ## Test modes
@@ -170,7 +177,7 @@ wrong key (say 1 1010 0100 000000 01) returns the part to normal mode. tpin must
 between vin + 0.3 V and vbias whenever sense-out is selected. The decoded pass_on and
 sense_on are registered and never both high. The controller meets timing with 5.71 ns of
 setup slack and 0.109 ns of hold slack after the stock OpenROAD flow (routed controller,
-run D).
+run G).
 
 ## Reset
 
@@ -190,18 +197,13 @@ is the amplifier's 100 x 100 um Cc and the 45 x 45 um filter capacitor above it.
 array's vin and vout rails are fed from both sides, and their series
 resistance from the layout is 0.1950 ohm (vin) and 0.1824 ohm (vout). The core passes DRC in
 KLayout and Magic and matches its schematic in LVS (`signoff run signoff/core.toml`,
-SIGNOFF PASS at commit 3c8ecd1). The other blocks are not drawn yet, so the macro's final
+SIGNOFF PASS in run G). The other blocks are not drawn yet, so the macro's final
 size is still open.
 
 ## Runs
 
 | Run | Command | Circuit |
 |---|---|---|
-| A | `signoff run signoff/parq.toml -v` | commit 3c8ecd1 |
-| B | `signoff sim signoff/parq.toml loop --corner C`, and `psrr holder_loop` likewise, at each corner | commit 3c8ecd1 |
-| C | `signoff sim signoff/parq.toml model --corner C` at each corner | commit 3c8ecd1 and the model after it |
-| D | `signoff sim signoff/parq.toml logic logic_reset --corner tt` and `... flow --corner tt` | the controller as committed |
-| E | `signoff sim signoff/parq.toml dropout psrr load_step --corner tt,ss_cold,ff_hot --samples 0`, `... iq --corner tt --samples 0`, and `... loop --corner tt,ss_cold,ff_hot --at iload=1e-5,1e-4 --at cout=2.2e-6 --at esr=0.005 --samples 0` | the circuit of commit 3c8ecd1, with the benches' curve files |
+| G | `.ci/run` on a fresh clone with an empty HOME, 25 December 2026: the project's tests, then `signoff run` whole on signoff/core.toml and signoff/parq.toml | commit 47e8986 |
 
-Run E repeats the figures of runs A and B for its cases (for example 69.4, 71.0 and 68.8 mV
-of undershoot, and 47.46 degrees at the loop's worst case).
+The curves are drawn from run G's own run folders (`doc/plot_datasheet.py RUN --label G`).

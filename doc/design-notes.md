@@ -407,3 +407,15 @@ tt, held at the first point's supplies, fell from 1.2143 to 1.2110 V), and withi
 pessimistic side of the settled value, and the slow no-load settling belongs to the
 amplifier's slew limit at light load that the open rows release_recovery and probe_ringing
 already show.
+
+**Mismatch draws on the merged netlist.** The merged netlist holds 107 devices against the
+589 of Magic's, so each seed draws other values for the same device, and every sampled row
+moved without a change of the circuit: phase_margin_mismatch from 30.47 to 43.32 degrees at
+its worst (ss_cold, 10 uA, 4.7 uF), sense_error from 13.5 to 14.0 %, pass_on_vgs_mismatch
+from 1.454 to 1.471 V and vout_low from 1.1909 to 1.1927 V. The merge keeps the distribution,
+because the kit scales a merged instance's mismatch by one over the square root of mult, and
+every merged group is one instance of the schematic. At the loop's worst case 30 samples on
+each netlist gave means of 53.5 and 53.9 degrees, spreads of 8.0 and 6.9 degrees, and 5 and 3
+samples under 45 degrees (Magic's and the merged netlist, `signoff sim` of the loop at
+ss_cold, 10 uA, 4.7 uF, 5 mOhm with `--samples 30` on each). The row's ten samples read the
+tail of the same distribution either way, and its miss stands.

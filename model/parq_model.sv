@@ -237,9 +237,22 @@ module parq_model #(
 
   function automatic real softplus_squared(input real x);
     real s;
-    s = (x > 40.0) ? x : $ln(1.0 + $exp(x));
+    s = softplus(x);
     return s * s;
   endfunction
+
+  // softplus and its slope from one exponential
+  task automatic softplus_with_slope(input real x, output real value, output real slope);
+    real e;
+    if (x > 40.0) begin
+      value = x;
+      slope = 1.0;
+    end else begin
+      e = $exp(x);
+      value = $ln(1.0 + e);
+      slope = e / (1.0 + e);
+    end
+  endtask
 
   // EKV, body on vout, negative when vout is above vin. The threshold falls with Vds in
   // forward conduction (DIBL, the output conductance), and the mobility with the overdrive.
@@ -254,27 +267,11 @@ module parq_model #(
   // the pass law with its slopes to vgs and vds, from one exponential per softplus
   task automatic pass_slopes(input real vgs, input real vds, output real current, output real gm,
                              output real gds);
-    real dibl, pinch, x, y, e, forward, reverse, forward_slope, reverse_slope, mobility, core, to_pinch;
+    real dibl, pinch, forward, reverse, forward_slope, reverse_slope, mobility, core, to_pinch;
     dibl = (vds > 0.0) ? pass_dibl : 0.0;
     pinch = (vgs - pass_vth + dibl * vds) / pass_n;
-    x = pinch / (2.0 * ut);
-    y = (pinch - vds) / (2.0 * ut);
-    if (x > 40.0) begin
-      forward = x;
-      forward_slope = 1.0;
-    end else begin
-      e = $exp(x);
-      forward = $ln(1.0 + e);
-      forward_slope = e / (1.0 + e);
-    end
-    if (y > 40.0) begin
-      reverse = y;
-      reverse_slope = 1.0;
-    end else begin
-      e = $exp(y);
-      reverse = $ln(1.0 + e);
-      reverse_slope = e / (1.0 + e);
-    end
+    softplus_with_slope(pinch / (2.0 * ut), forward, forward_slope);
+    softplus_with_slope((pinch - vds) / (2.0 * ut), reverse, reverse_slope);
     mobility = 1.0 + pass_theta * 2.0 * pass_n * ut * forward;
     core = forward * forward - reverse * reverse;
     to_pinch = pass_is * ((forward * forward_slope - reverse * reverse_slope) / ut * mobility

@@ -30,12 +30,26 @@ Iload vout 0 dc 30m
 tran 1u 2.3m
 meas tran vout_op_v find v(vout) at=0
 
-* a false first operating point (the divider at kilovolts) gets a second try
-* straight through gmin stepping
-if abs(vout_op_v/1.2-1) > 0.025
-  option noopiter
-  tran 1u 2.3m
-  meas tran vout_op_v find v(vout) at=0
+* a false first operating point (the divider at kilovolts) gets up to three more tries:
+* gmin stepped down by 3 and by 2 instead of 10, which the low-output lift needed at
+* ss_cold, then straight through gmin stepping
+set try = 2
+repeat 3
+  if abs(vout_op_v/1.2-1) > 0.025
+    if $try = 2
+      option gminfactor=3
+    end
+    if $try = 3
+      option gminfactor=2
+    end
+    if $try = 4
+      option noopiter gminfactor=10
+    end
+    tran 1u 2.3m
+    meas tran vout_op_v find v(vout) at=0
+  end
+  let next = $try + 1
+  set try = "$&next"
 end
 meas tran vout_nom find v(vout) at=0.3m
 let vout_op_error_pct = abs(vout_op_v/1.2-1)*100

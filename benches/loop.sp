@@ -29,20 +29,32 @@ Vac fb_ac 0 dc 0 ac 1
 .control
 * ac finds an operating point of its own, and keepopinfo keeps it, so the point
 * that the rows judge is the one the sweep used. That point can land on a false
-* branch with the res_xhigh_po divider at kilovolts, so a second try goes straight
-* to gmin stepping, a third steps gmin down to 1e-15, which found the regulated point
-* for one ss_cold mismatch sample at 1 mA where the others did not, and a fourth goes to
-* source stepping.
+* branch with the res_xhigh_po divider at kilovolts, so up to seven tries are made.
+* The first three step gmin down by the default factor of 10, then by 3 and by 2: with
+* the low-output lift, the default stepping landed on the false branch at 300 uA, tt, and
+* the slower stepping found the regulated point. The fourth also ends at a gmin of
+* 1e-15, and the last three are the earlier tries: straight to gmin stepping, gmin down
+* to 1e-15 (which found the regulated point for one ss_cold mismatch sample at 1 mA),
+* and source stepping.
 option keepopinfo
 set try = 1
-repeat 4
+repeat 7
   if $try = 2
-    option noopiter
+    option gminfactor=3
   end
   if $try = 3
-    option gmin=1e-15
+    option gminfactor=2
   end
   if $try = 4
+    option gmin=1e-15
+  end
+  if $try = 5
+    option noopiter gmin=1e-12 gminfactor=10
+  end
+  if $try = 6
+    option gmin=1e-15
+  end
+  if $try = 7
     option gminsteps=0
   end
   ac dec 20 1e-6 100meg

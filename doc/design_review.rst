@@ -454,3 +454,67 @@ fix column are from the whole run G of the README (the extracted core with merge
        FitError, and every transistor deck in the model bench stops the bench when its
        start lies outside 1.2 V plus or minus 2.5 %.
      - row logic_bench; tests/test_model.py and tests/test_logic_bench.py
+
+Review of the low-output lift plan
+----------------------------------
+
+A 10 uA to 30 mA step that came 50 us to 1 ms after a release from 30 mA undershot by up to
+415 mV at tt (L1). The plan of a low-output lift for ea_out (doc/plan-low-output-boost.md, in
+its first version) went to a reviewer who had only the specification, the architecture and
+that plan (B1 to B4). The reviewer's figures come from its own small decks of the detector
+and the lift alone. Figures in the last two columns are from `signoff run signoff/parq.toml
+--only spec` on the extracted core, 25 December 2026, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - A full step 200 us after a release undershot by 415 mV at tt: ea_out sat at its
+       floor and the pass gate under vout, and the fixed tail slewed them back.
+     - serious
+     - Fixed by the low-output lift into ea_out.
+     - row undershoot_after_release (burst bench)
+   * - B1
+     - The detector's output had to swing about 1.1 V on about 10 nA of imbalance, so the
+       lift came late, at about -86 mV at vout at ss_cold.
+     - serious
+     - Fixed. The detector runs on three bias units with its reference side half as wide
+       and a 1:1 mirror, so at the trip its output gets the whole tail, and it drives a
+       native switch that needs only ea_out plus a threshold. Drawn, the lift first came
+       3 us late (126 mV at ss_cold), and these changes brought it to about 1 us.
+     - row undershoot_after_release at three corners
+   * - B2
+     - The boost lets go late and overshoots into the overvoltage detector, which might
+       send ea_out back to its floor and start a limit cycle at light load.
+     - serious
+     - The output of the built detector is pulled down with the whole tail once fb is back,
+       so the lift stops as the output recovers. The lift does overshoot: after it the
+       output falls a second time, less deeply, when cz returns to its rest point (design
+       notes). No cycle was found at constant load.
+     - burst bench waveforms; the chatter runs of the design notes
+   * - B3
+     - A threshold of 15 mV at fb, with the loop's own static error and both offsets,
+       leaves about 2 sigma, and a detector parked at its threshold is a second loop of
+       high gain.
+     - serious
+     - Fixed in part. The threshold is n Ut ln 2 (about 25 mV at fb, 50 mV at vout), well
+       outside the loop's static error, and the dropout row's point (24 mV at vout) lies
+       inside it. The second path showed up in the solver instead: the loop bench's
+       operating point landed on a false branch until gmin was stepped down more slowly.
+     - rows vout_low and vout_high (30 samples a corner), loop_operating_point and
+       loop_operating_point_mismatch, dropout
+   * - B4
+     - In a Vin collapse the boost could race the hold and drive the gate to its clamp on
+       vout while vin is below it.
+     - moderate
+     - Not a fault as built: the second clamp holds the gate to the lower of vout and vin,
+       and the lift takes its current from the driver's pull-up limit, which the hold
+       switches off.
+     - row collapse_gate_vin (Vin falling in 1 us, 0 and 30 mA, both modes); the slower
+       falls of the design notes

@@ -14,7 +14,7 @@ from devices import Sheet  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 PASS_CHANNEL = 5.0       # between the array and the driver
-EA_CHANNEL = 4.0         # between the driver and the amplifier
+EA_CHANNEL = 5.2         # between the driver and the amplifier
 BUS = 4.0                # width of each side bus, met3 and met4 stacked
 BUS_GAP = 2.0
 SHEET_MET34 = 0.047      # ohm per square, met3 and met4, from the kit's Magic tech file
@@ -139,7 +139,7 @@ class Core:
         """Amplifier to driver: straight where the pins line up, else a met3 track."""
         sheet = self.sheet
         low, high = self.drv_top, self.ea_dy
-        tracks = {"vss": high - 0.9, "vbias": high - 2.0, "nb": high - 3.1}
+        tracks = {"vss": high - 0.9, "vbias": high - 2.0, "nb": high - 3.1, "lim": high - 4.2}
         for name in ("ea_out", "pb"):
             top = self.pin(self.ea_ports, name, 0, self.ea_dy)
             bottom = self.pin(self.drv_ports, name, 0, self.drv_dy)

@@ -19,6 +19,7 @@ HOLE = (5.4, 2.8)      # inside of an isolated p-well
 RING = 0.8             # from a hole to the outside of its ring
 DNWELL_OVER_HOLE = 1.03
 NWELL_OVER_DNWELL = 0.4
+LIM_X = 9.0            # lim's riser to its pin, clear of the other risers
 
 
 def middle(box):
@@ -246,10 +247,13 @@ def draw(layout):
     sheet.rect("met2", ea_riser - 0.2, 26.4, ea_riser + 0.2, 27.12)
     riser(sheet, ea_riser, 23.71, 26.6, 37.1)
 
-    # lim
+    # lim, also up to its pin for the amplifier's lift
     riser(sheet, 6.0, 21.75, 25.35)
     sheet.via1(5.4, 25.15, 5.72, 25.55)
     sheet.rect("met2", 5.4, 25.15, 6.2, 25.55)
+    sheet.rect("met3", 5.8, 25.15, LIM_X + 0.2, 26.4)
+    sheet.rect("met3", LIM_X - 0.2, 26.0, LIM_X + 0.2, 37.3)
+    drop(sheet, LIM_X, 37.1)
 
     # supply
     strap(sheet, puller[0::2] + [pass_on[0], hold_up[0]], 28.3, 28.7)
@@ -329,7 +333,7 @@ def draw(layout):
     # pins at the top edge
     pin = well_top - 0.6
     for name, x in [("ss", 1.6), ("vss", 3.0), ("pass_onb", 12.4), ("ea_out", ea_riser),
-                    ("vbias", vbias_x), ("nb", 22.5), ("hold", 23.6)]:
+                    ("vbias", vbias_x), ("nb", 22.5), ("hold", 23.6), ("lim", LIM_X)]:
         ports[name] = [sheet.rect("met2", x - 0.3, pin, x + 0.3, well_top)]
     ports["pb"] = [sheet.rect("met2", 5.7, pin, 6.3, well_top)]
     sheet.rect("met2", 5.84, puller_gate[1], 6.16, well_top)

@@ -8,7 +8,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import Sheet, snap  # noqa: E402
 
-PORTS = ["vbias", "vss", "vref", "fb", "ea_out", "nb", "pb", "tail_ad", "rz_ad"]
+PORTS = ["vbias", "vss", "vref", "fb", "ea_out", "nb", "pb", "tail_ad", "rz_ad", "lim"]
 
 # device rows, bottom to top: (name, kind, w, l, fingers, source/drain nets from the left, gate),
 # and for a PMOS row with its n-well off vbias, the well's net
@@ -27,6 +27,15 @@ ROWS = [
     ]),
     ("thick_n", [
         ("Xrep_n", "nfet_g5v0d10v5", 4, 8, 12, ["m", "na"] * 6 + ["m"], "na"),
+    ]),
+    ("thick_n", [
+        ("Xu1", "nfet_05v0_nvt", 5, 4, 1, ["ur", "ut"], "vref"),
+        ("Xu2", "nfet_05v0_nvt", 10, 4, 1, ["ut", "uvd"], "fb"),
+        ("Xut", "nfet_g5v0d10v5", 1, 4, 3, ["ut", "vss", "ut", "vss"], "nb"),
+        ("Xlift_switch", "nfet_05v0_nvt", 2, 1, 1, ["lim", "ea_out"], "uvd"),
+    ]),
+    ("thick_p", [
+        ("Xu_load", "pfet_g5v0d10v5", 2, 8, 2, ["uvd", "vbias", "ur"], "ur"),
     ]),
     ("thick_p", [
         ("Xp", "pfet_g5v0d10v5", 1, 10, 2, ["ea_out", "vbias", "d1"], "d1"),
@@ -152,7 +161,7 @@ def device_width(l, fingers):
 def draw(layout):
     sheet = Sheet(layout, "parq_ea")
     trunks = ["vss", "vbias", "tail_ad", "ea_out", "d1", "ovd", "fb", "vref", "nb", "pb",
-              "rz_ad", "na", "boost", "cz", "m"]
+              "rz_ad", "na", "boost", "cz", "m", "uvd", "ur", "ut", "lim"]
     router = Router(sheet, trunks)
 
     y = 2.0

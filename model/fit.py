@@ -20,6 +20,12 @@ VIN_TOP = 1.95
 LINE_STEP = 0.15
 TRIODE_DRIVE = 1.0
 LINE_WEIGHT = 10.0
+LIFT_EA = 2.0
+DETECTOR_HOLD = 2.0
+LIFT_STEPS = [0.3, 0.05]
+LIFT_STEP_AT_US = 1
+LIFT_WINDOW_US = 3
+DETECTOR_RISE = (0.3, 1.3)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -416,6 +422,97 @@ def fit_rz_lag(folder, fixed):
     return lag
 
 
+def lift_gates(vdd):
+    """uvd held at these for the lift switch's sweeps of ea_out."""
+    return [1.5, 2.5, vdd]
+
+
+def fit_detector(folder, vref):
+    """The detector's current into uvd against how far fb is below vref, as
+    amplitude tanh((error - threshold) / range)."""
+    fb, (current,) = read_columns(folder / "detector.txt", 1)
+    error = vref - fb
+    scale = float(numpy.max(numpy.abs(current)))
+
+    def residual(p):
+        return (p[0] * numpy.tanh((error - p[1]) / p[2]) - current) / scale
+
+    start = [scale, crossing(error, current, 0.0), 0.07]
+    with numpy.errstate(all="ignore"):
+        p, _ = levenberg(residual, start)
+    worst = float(numpy.max(numpy.abs(residual(p))))
+    if not math.isfinite(worst) or worst > 0.05 or p[0] <= 0 or p[2] <= 0:
+        raise FitError(f"the low-output detector misses its tanh law by {100 * worst:.0f}% of its current")
+    return float(p[1]), float(p[2])
+
+
+def fit_detector_slew(folder, floor, threshold, width):
+    """uvd's slew at full drive, from its rise between two levels after the first step of
+    fb, checked against the second, smaller step through the tanh law."""
+    rates = []
+    for index in range(len(LIFT_STEPS)):
+        time, (uvd,) = read_columns(folder / f"detector_step_{index}.txt", 1)
+        low, high = (floor + level for level in DETECTOR_RISE)
+        rates.append((high - low) / (crossing(time, uvd, high) - crossing(time, uvd, low)))
+    drives = [math.tanh((drop - threshold) / width) for drop in LIFT_STEPS]
+    slew = rates[0] / drives[0]
+    miss = rates[1] / (slew * drives[1]) - 1
+    if not slew > 0 or abs(miss) > 0.2:
+        raise FitError(f"uvd's rise after a small step misses the detector's law by {100 * miss:.0f}%")
+    return slew
+
+
+def fit_lift_switch(folder, gates):
+    """The lift switch, a native follower from uvd to ea_out: the lift current falls off as
+    1 / (1 + exp(((1 + body) ea_out + vgs - uvd) / slope)). Each sweep's ea_out at half of the
+    current, against uvd, gives the body effect and vgs."""
+    middles, slopes = [], []
+    for index in range(len(gates)):
+        ea, (on,) = read_columns(folder / f"switch_{index}.txt", 1)
+        _, (shut,) = read_columns(folder / "switch_shut.txt", 1)
+        lift = on - shut
+        plateau = float(numpy.max(lift))
+        if plateau <= 0:
+            raise FitError(f"the lift adds no current with uvd at {gates[index]:g} V")
+        # the sources' own fall with ea_out, from the flat part below the turn-off
+        edge = crossing(ea, lift, plateau / 2)
+        flat = ea < edge - 0.3
+        if flat.sum() < 10:
+            raise FitError(f"the lift sweep with uvd at {gates[index]:g} V turns off too low in ea_out")
+        level = numpy.polyval(numpy.polyfit(ea[flat], lift[flat], 1), ea)
+        share = lift / level
+        keep = (share > 0.05) & (share < 0.95) & (ea > edge - 0.3)
+        if keep.sum() < 3:
+            raise FitError(f"the lift sweep with uvd at {gates[index]:g} V has too few points in its turn-off")
+        gradient, intercept = numpy.polyfit(ea[keep], numpy.log(1 / share[keep] - 1), 1)
+        if gradient <= 0:
+            raise FitError("the lift does not fall as ea_out rises")
+        middles.append(-intercept / gradient)
+        slopes.append(1 / gradient)
+    follow, vgs = numpy.polyfit(middles, gates, 1)
+    worst = float(numpy.max(numpy.abs(numpy.polyval([follow, vgs], middles) - gates)))
+    if not follow > 1 or worst > 0.03:
+        raise FitError(f"the lift switch's turn-off misses a follower with body effect by {1e3 * worst:.0f} mV")
+    return float(vgs), float(follow - 1), float(numpy.median(slopes) * follow)
+
+
+def check_lift(folder, vref, threshold, limit):
+    """The lift with uvd free against uvd held at 0 V, with the follower off: at the most
+    negative error it must carry the pull-up limit, and half of it where the detector's
+    current changes sign."""
+    fb, (free,) = read_columns(folder / "lift_free.txt", 1)
+    _, (shut,) = read_columns(folder / "lift_shut.txt", 1)
+    lift = free - shut
+    error = vref - fb
+    current = float(lift[numpy.argmax(error)])
+    if not abs(current / limit - 1) <= 0.1:
+        raise FitError(f"the low-output lift carries {1e6 * current:.3g} uA, the pull-up limit {1e6 * limit:.3g} uA")
+    half = crossing(error, lift, current / 2)
+    if abs(half - threshold) > 3e-3:
+        raise FitError(f"the lift reaches half its current {1e3 * half:.1f} mV below vref, "
+                       f"the detector changes sign at {1e3 * threshold:.1f} mV")
+
+
 def adapt_law(copy, gain, exponent, knee, power):
     """The adaptive share of the copy current: a power law near the reference current,
     compressed further past the knee."""
@@ -502,6 +599,12 @@ def fit_all(folder, logs, corner, ut, rails):
     params["ea_va"], params["ea_vbal"], params["ea_go_exponent"], params["ea_vbal_shift"] = fit_output(folder, tail)
     params["ea_headroom"] = vdd - figure(logs["amplifier"], "ea_top")
 
+    params["lift_threshold"], params["detector_range"] = fit_detector(folder, vref)
+    params["lift_vgs"], params["lift_body"], params["lift_slope"] = fit_lift_switch(folder, lift_gates(vdd))
+    params["detector_floor"] = figure(logs["lift"], "detector_floor")
+    params["detector_slew"] = fit_detector_slew(folder, params["detector_floor"], params["lift_threshold"],
+                                                params["detector_range"])
+
     resistances = []
     for index in range(len(RZ_STEPS)):
         conductance, ea_cap, cc, rz, cz_cap = fit_zout(folder, index)
@@ -515,6 +618,7 @@ def fit_all(folder, logs, corner, ut, rails):
     params["sink_fixed"] = sink_fixed
     params["drv_vgs"], params["drv_slope"], params["drv_body"] = fit_follower(folder, sink_fixed)
     params["drv_ilim"] = figure(logs["drive"], "pullup_current") + sink_fixed
+    check_lift(folder, vref, params["lift_threshold"], params["drv_ilim"])
     params["clamp_v"] = figure(logs["follower"], "clamp_gate") - 1.2
     params["pd_imax"], params["pd_offset"], params["pd_slope"] = fit_pulldown(folder)
 
@@ -527,6 +631,7 @@ def fit_all(folder, logs, corner, ut, rails):
     params["bias_vmin"] = figure(logs["hold"], "vbias_ready")
     params["ss_rate"] = figure(logs["hold"], "ss_rate")
     params["ss_vtp"] = figure(logs["amplifier"], "ea_soft") - 0.5
+    params["ss_lift_vtp"] = figure(logs["amplifier"], "ea_soft_lift") - 0.5
     params["ls_vmin"] = figure(logs["hold"], "vlogic_flip")
 
     for name, value in params.items():

@@ -230,9 +230,11 @@ Vcopy vin_s copy_d 0
 Vsense vin_s sense_d 0
 Vout vout 0 1.2 ac 0
 Vfb fb 0 {corner["vref"]}
-Vea ea_out 0 0
+Vea ea_out 0 0.8
 Vgate gate 0 1.6 ac 1
 """
+    # ea_out at 0.8 V holds the follower off. At 0 V the low-output lift opens from the
+    # pull-up limit into ea_out, and the follower then passes gate current backwards into it.
     control = f"""
 op
 let sink_current = -i(Vgate)
@@ -244,7 +246,7 @@ echo pullup_current = $&pullup_current
 alter Vgate dc = 1.2
 dc Vea 0 2.4 0.04
 wrdata pulldown.txt -i(Vout)
-alter Vea dc = 0
+alter Vea dc = 0.8
 alter Vin_src dc = {vin}
 dc Vgate 1.4 2.4 0.02
 meas dc gate_mid find v(gate) when i(Vpass)=1m
@@ -264,10 +266,11 @@ echo gate_to_out = $&gate_to_out
 
 
 def amplifier_deck(corner):
-    """Input pair, output resistance, boost, Cc and the Rz law."""
+    """Input pair, output resistance, boost, Cc and the Rz law, and the soft-start level."""
     vdd, vref = corner["vdd"], corner["vref"]
     cz = amplifier_node(corner["netlist"], "cz")
     na = amplifier_node(corner["netlist"], "na")
+    uvd = amplifier_node(corner["netlist"], "uvd")
     body = CORE_SUPPLIES + f"""
 Vin vin 0 1.2
 Vcopy vin copy_d 0
@@ -282,7 +285,13 @@ Rhold ea_s ea_h 1
 Lhold ea_h ea_out 1e15
 Iprobe 0 ea_out dc 0 ac 1
 Icz 0 {cz} dc 0
+* Ruvd holds the low-output detector's output at 0 V, which shuts the lift, and lets it go at 1e18
+Vuvd uvd_s 0 0
+Ruvd uvd_s {uvd} 1
 """
+    # The pair is swept with the lift shut, which would otherwise add its current below vref.
+    # Asserting the hold does not shut it: the follower then draws ea_out through the lift
+    # into the gate, which the hold ties to vout.
     lines = []
     for index, extra in enumerate(fit.TAIL_STEPS):
         lines += [
@@ -290,6 +299,7 @@ Icz 0 {cz} dc 0
             f"dc Vfb {vref - 0.3:.4f} {vref + 0.1:.4f} 0.005",
             f"wrdata pair_{index}.txt i(Vea)",
         ]
+    lines += ["alter Ruvd = 1e18"]
     for index, extra in enumerate(fit.OUTPUT_TAILS):
         lines += [
             f"alter Itail dc = {extra}",
@@ -324,6 +334,7 @@ Icz 0 {cz} dc 0
         f"wrdata cz_large.txt v({cz})",
         "alter Rhold = 1e18",
         f"alter Vfb dc = {vref - 0.3:.4f}",
+        "alter Ruvd = 1",
         "op",
         "let ea_top = v(ea_out)",
         "echo ea_top = $&ea_top",
@@ -331,8 +342,67 @@ Icz 0 {cz} dc 0
         "op",
         "let ea_soft = v(ea_out)",
         "echo ea_soft = $&ea_soft",
+        "alter Ruvd = 1e18",
+        "op",
+        "let ea_soft_lift = v(ea_out)",
+        "echo ea_soft_lift = $&ea_soft_lift",
     ]
     return deck(corner, "error amplifier", body, "\n".join(lines))
+
+
+def lift_deck(corner):
+    """Low-output detector and lift, with ea_out held and uvd held or let go. The lift is the
+    difference from uvd held at 0 V, which shuts it."""
+    vdd, vref = corner["vdd"], corner["vref"]
+    uvd = amplifier_node(corner["netlist"], "uvd")
+    step_at = fit.LIFT_STEP_AT_US
+    body = CORE_SUPPLIES + f"""
+Vin vin 0 1.2
+Vcopy vin copy_d 0
+Vsense vin sense_d 0
+Vout vout 0 1.2
+Vfb fb 0 dc {vref} pwl(0 {vref} {step_at}u {vref} {step_at + 0.01}u {vref - fit.LIFT_STEPS[0]:.4f})
+Vea ea_out 0 {fit.LIFT_EA}
+* The gate at vbias holds the follower off. With the gate at its clamp, the follower draws
+* ea_out back through the lift once ea_out is high, 100 uA at ff_hot.
+Vgate gate 0 {vdd}
+* Ruvd holds uvd for the DC sweeps and lets it go at 1e18
+Vuvd uvd_s 0 {fit.DETECTOR_HOLD}
+Ruvd uvd_s {uvd} 1
+"""
+    # The switch's sweeps hold uvd and leave fb at vref: with fb far below, every point of
+    # a sweep of ea_out needs gmin stepping.
+    lines = [
+        f"dc Vfb {vref - 0.1:.4f} {vref + 0.02:.4f} 0.001",
+        "wrdata detector.txt i(Vuvd)",
+        "alter Vuvd dc = 0",
+        f"dc Vea 0.5 {vdd:.4f} 0.02",
+        "wrdata switch_shut.txt i(Vea)",
+    ]
+    for index, gate in enumerate(fit.lift_gates(vdd)):
+        lines += [
+            f"alter Vuvd dc = {gate:.4f}",
+            f"dc Vea 0.5 {vdd:.4f} 0.02",
+            f"wrdata switch_{index}.txt i(Vea)",
+        ]
+    lines += [
+        "alter Vuvd dc = 0",
+        f"dc Vfb {vref - 0.06:.4f} {vref:.4f} 0.001",
+        "wrdata lift_shut.txt i(Vea)",
+        "alter Ruvd = 1e18",
+        f"dc Vfb {vref - 0.06:.4f} {vref:.4f} 0.001",
+        "wrdata lift_free.txt i(Vea)",
+        "op",
+        f"let detector_floor = v({uvd})",
+        "echo detector_floor = $&detector_floor",
+    ]
+    for index, drop in enumerate(fit.LIFT_STEPS):
+        lines += [
+            f"alter @Vfb[pwl] = [ 0 {vref} {step_at}u {vref} {step_at + 0.01}u {vref - drop:.4f} ]",
+            f"tran 5n {step_at + fit.LIFT_WINDOW_US}u",
+            f"wrdata detector_step_{index}.txt v({uvd})",
+        ]
+    return deck(corner, "low-output detector and lift", body, "\n".join(lines))
 
 
 def adapt_deck(corner):
@@ -443,6 +513,7 @@ def block_decks(corner):
     return [
         ("follower", follower_deck(corner, dropout_vbias())),
         ("amplifier", amplifier_deck(corner)),
+        ("lift", lift_deck(corner)),
         ("drive", drive_deck(corner)),
         ("adapt", adapt_deck(corner)),
         ("hold", hold_deck(corner)),

@@ -1,8 +1,8 @@
 // Real-number model of the PARQ regulator. One always loop integrates the states
-// (amplifier output, Cc and its zero node, pass gate, output capacitor, divider tap,
-// soft start) at a fixed step, and each block is its large-signal equation with
-// parameters fitted from block simulations by model/model_bench.py. The test-mode
-// controller runs as its RTL inside, and its mode lines act once vlogic is valid.
+// (amplifier output, Cc and its zero node, low-output detector, pass gate, output
+// capacitor, divider tap, soft start) at a fixed step, and each block is its large-signal
+// equation with parameters fitted from block simulations by model/model_bench.py. The
+// test-mode controller runs as its RTL inside, and its mode lines act once vlogic is valid.
 
 `timescale 1ns / 1ps
 
@@ -42,6 +42,9 @@ module parq_model #(
       ea_vbal_shift, ea_headroom,
       ea_cap, cc, cz_cap, rz_is_p, rz_is_n, rz_vlin, rz_q, rz_fixed, rz_shift, rz_curve, rz_lag;
 
+  // Low-output detector and lift
+  real lift_threshold, detector_range, lift_vgs, lift_body, lift_slope, detector_floor, detector_slew;
+
   // Driver and pull-down
   real sink_fixed, drv_vgs, drv_slope, drv_body, drv_ilim, clamp_v, pd_imax, pd_offset, pd_slope;
 
@@ -49,10 +52,10 @@ module parq_model #(
   real div_ratio, div_r, div_cff, div_cfb;
 
   // Hold, soft start and level shifter
-  real pok_vin, bias_vmin, ss_rate, ss_vtp, ls_vmin;
+  real pok_vin, bias_vmin, ss_rate, ss_vtp, ss_lift_vtp, ls_vmin;
 
   // Parameter file
-  localparam integer PARAM_COUNT = 57;
+  localparam integer PARAM_COUNT = 65;
 
   initial begin
     string path;
@@ -118,35 +121,43 @@ module parq_model #(
       25: return "ea_go_exponent";
       26: return "ea_vbal_shift";
       27: return "ea_headroom";
-      28: return "ea_cap";
-      29: return "cc";
-      30: return "cz_cap";
-      31: return "rz_is_p";
-      32: return "rz_is_n";
-      33: return "rz_vlin";
-      34: return "rz_q";
-      35: return "rz_fixed";
-      36: return "rz_shift";
-      37: return "rz_curve";
-      38: return "rz_lag";
-      39: return "sink_fixed";
-      40: return "drv_vgs";
-      41: return "drv_slope";
-      42: return "drv_body";
-      43: return "drv_ilim";
-      44: return "clamp_v";
-      45: return "pd_imax";
-      46: return "pd_offset";
-      47: return "pd_slope";
-      48: return "div_ratio";
-      49: return "div_r";
-      50: return "div_cff";
-      51: return "div_cfb";
-      52: return "pok_vin";
-      53: return "bias_vmin";
-      54: return "ss_rate";
-      55: return "ss_vtp";
-      56: return "ls_vmin";
+      28: return "lift_threshold";
+      29: return "detector_range";
+      30: return "lift_vgs";
+      31: return "lift_body";
+      32: return "lift_slope";
+      33: return "detector_floor";
+      34: return "detector_slew";
+      35: return "ea_cap";
+      36: return "cc";
+      37: return "cz_cap";
+      38: return "rz_is_p";
+      39: return "rz_is_n";
+      40: return "rz_vlin";
+      41: return "rz_q";
+      42: return "rz_fixed";
+      43: return "rz_shift";
+      44: return "rz_curve";
+      45: return "rz_lag";
+      46: return "sink_fixed";
+      47: return "drv_vgs";
+      48: return "drv_slope";
+      49: return "drv_body";
+      50: return "drv_ilim";
+      51: return "clamp_v";
+      52: return "pd_imax";
+      53: return "pd_offset";
+      54: return "pd_slope";
+      55: return "div_ratio";
+      56: return "div_r";
+      57: return "div_cff";
+      58: return "div_cfb";
+      59: return "pok_vin";
+      60: return "bias_vmin";
+      61: return "ss_rate";
+      62: return "ss_vtp";
+      63: return "ss_lift_vtp";
+      64: return "ls_vmin";
       default: return "";
     endcase
   endfunction
@@ -187,35 +198,43 @@ module parq_model #(
       25: ea_go_exponent = value;
       26: ea_vbal_shift = value;
       27: ea_headroom = value;
-      28: ea_cap = value;
-      29: cc = value;
-      30: cz_cap = value;
-      31: rz_is_p = value;
-      32: rz_is_n = value;
-      33: rz_vlin = value;
-      34: rz_q = value;
-      35: rz_fixed = value;
-      36: rz_shift = value;
-      37: rz_curve = value;
-      38: rz_lag = value;
-      39: sink_fixed = value;
-      40: drv_vgs = value;
-      41: drv_slope = value;
-      42: drv_body = value;
-      43: drv_ilim = value;
-      44: clamp_v = value;
-      45: pd_imax = value;
-      46: pd_offset = value;
-      47: pd_slope = value;
-      48: div_ratio = value;
-      49: div_r = value;
-      50: div_cff = value;
-      51: div_cfb = value;
-      52: pok_vin = value;
-      53: bias_vmin = value;
-      54: ss_rate = value;
-      55: ss_vtp = value;
-      56: ls_vmin = value;
+      28: lift_threshold = value;
+      29: detector_range = value;
+      30: lift_vgs = value;
+      31: lift_body = value;
+      32: lift_slope = value;
+      33: detector_floor = value;
+      34: detector_slew = value;
+      35: ea_cap = value;
+      36: cc = value;
+      37: cz_cap = value;
+      38: rz_is_p = value;
+      39: rz_is_n = value;
+      40: rz_vlin = value;
+      41: rz_q = value;
+      42: rz_fixed = value;
+      43: rz_shift = value;
+      44: rz_curve = value;
+      45: rz_lag = value;
+      46: sink_fixed = value;
+      47: drv_vgs = value;
+      48: drv_slope = value;
+      49: drv_body = value;
+      50: drv_ilim = value;
+      51: clamp_v = value;
+      52: pd_imax = value;
+      53: pd_offset = value;
+      54: pd_slope = value;
+      55: div_ratio = value;
+      56: div_r = value;
+      57: div_cff = value;
+      58: div_cfb = value;
+      59: pok_vin = value;
+      60: bias_vmin = value;
+      61: ss_rate = value;
+      62: ss_vtp = value;
+      63: ss_lift_vtp = value;
+      64: ls_vmin = value;
       default: $fatal(1, "parq_model: unknown parameter %0s", name);
     endcase
   endtask
@@ -388,11 +407,13 @@ module parq_model #(
   real dvout_last = 0.0;
   real vin_last = 0.0;
   real rz_seen = 0.0;  // the control current as the replica's gate line na has it
+  real v_uvd = 0.0;  // low-output detector
   bit  settled = 1'b0;
 
   // Bias currents of the present pass current
   real i_copy, i_adapt, i_tail, i_sink, rz_control;
   real i_pulldown = 0.0;
+  real i_lift = 0.0;
   logic hold, bias_on, mode_pass, mode_sense;
 
   task automatic update_bias(input real pass, input real fb);
@@ -443,6 +464,7 @@ module parq_model #(
     rz_seen = rz_control;
     v_cap = v_out;
     v_cz = rz_rest(rz_seen);
+    v_uvd = detector_floor;
     v_ss = vbias;
     dvout_last = 0.0;
   endtask
@@ -452,7 +474,8 @@ module parq_model #(
 
   always #(STEP_NS) begin
     real i_amp, i_rz, g_rz, drive_ea, drive_cz, c_ea, c_cz, det, delta_ea, delta_cz;
-    real gate_target, gate_top, gate_step, charge, dvout, prev_out;
+    real gate_target, gate_top, gate_step, charge, dvout, prev_out, soft_top;
+    real lift_open, gate_need, gate_share, lift_charge, lift_reach;
     real i_net, i_sense, g_net, g_pass, out, out_step;
 
     if (!settled) begin
@@ -479,6 +502,12 @@ module parq_model #(
     if (rz_seen <= 0.0) rz_seen = rz_control;
     rz_seen = (rz_seen + DT * rz_seen / rz_lag * rz_control) / (1.0 + DT * rz_seen / rz_lag);
 
+    // Low-output detector
+    if (bias_on) v_uvd = v_uvd + detector_slew * tanh((vref - v_fb - lift_threshold) / detector_range) * DT;
+    else v_uvd = detector_floor;
+    if (v_uvd > vbias) v_uvd = vbias;
+    if (v_uvd < detector_floor) v_uvd = detector_floor;
+
     // Amplifier into ea_out, Cc and Rz
     // Rz is stepped backward-linearized, because its class-AB conductance can rise by
     // decades within one step of a large swing.
@@ -491,22 +520,52 @@ module parq_model #(
     det = c_ea * c_cz - cc * cc;
     delta_ea = (c_cz * drive_ea + cc * drive_cz) / det;
     delta_cz = (cc * drive_ea + c_ea * drive_cz) / det;
+
+    // Low-output lift
+    // A native follower from uvd into ea_out on the driver's pull-up limit, which takes
+    // what the follower to the gate leaves of the limit. The two are solved together within
+    // the step: with Rz off ea_out is a few hundred fF, and the lift moves it by 0.1 V in
+    // a step, so a split that lagged by a step made the two alternate.
+    charge = pass_cgs * dvout_last + pass_cgd * (vin - vin_last);
+    i_lift = 0.0;
+    lift_open = (hold || i_sink <= 0.0) ? 0.0
+        : 1.0 / (1.0 + $exp(clip(((1.0 + lift_body) * (v_ea + delta_ea) + lift_vgs - v_uvd) / lift_slope, 60.0)));
+    if (lift_open > 0.0) begin
+      // the follower's charge to bring the gate to its target, which each unit of lift charge
+      // raises by gate_share
+      gate_need = i_sink * DT + (pass_cgs + pass_cgd) * (follower_gate(v_ea + delta_ea, i_sink) - v_gate) - charge;
+      gate_share = (pass_cgs + pass_cgd) * c_cz / det / (1.0 + drv_body);
+      lift_charge = (drv_ilim * DT - gate_need) / (1.0 + gate_share);
+      if (lift_charge > drv_ilim * DT) lift_charge = drv_ilim * DT;
+      lift_charge = lift_open * lift_charge;
+      // never past its reach
+      lift_reach = ((v_uvd - lift_vgs) / (1.0 + lift_body) - v_ea - delta_ea) * det / c_cz;
+      if (lift_charge > lift_reach) lift_charge = lift_reach;
+      if (lift_charge > 0.0) begin
+        i_lift = lift_charge / DT;
+        delta_ea = delta_ea + lift_charge * c_cz / det;
+        delta_cz = delta_cz + lift_charge * cc / det;
+      end
+    end
     v_ea = v_ea + delta_ea;
     v_cz = v_cz + delta_cz;
 
     // ea_out range, pass-on pull-up and soft-start hold
+    // The hold rises with the lift that it takes. ea_out stands still there, so the gate
+    // needs no more and the lift has all that the sink leaves of the limit.
+    soft_top = v_ss + ss_vtp + (ss_lift_vtp - ss_vtp) * lift_open * (drv_ilim - i_sink) / (drv_ilim - sink_fixed);
     if (mode_pass) v_ea = vbias;
-    if (v_ea > v_ss + ss_vtp) v_ea = v_ss + ss_vtp;
+    if (v_ea > soft_top) v_ea = soft_top;
     if (v_ea > vbias - ea_headroom && !mode_pass) v_ea = vbias - ea_headroom;
     if (v_ea < 0.0) v_ea = 0.0;
 
-    // Driver: follower with its pull-up limit against the fixed and adaptive sink
+    // Driver: follower with what the lift leaves of its pull-up limit, against the fixed and
+    // adaptive sink
     // Cgs is bootstrapped by vout, so its share of the gate charge follows the last output
     // step, and Cgd carries the step of vin.
     gate_target = (i_sink > 0.0) ? follower_gate(v_ea, i_sink) : 0.0;
-    charge = pass_cgs * dvout_last + pass_cgd * (vin - vin_last);
     vin_last = vin;
-    if (gate_target > v_gate && !hold) gate_step = ((drv_ilim - i_sink) * DT + charge) / (pass_cgs + pass_cgd);
+    if (gate_target > v_gate && !hold) gate_step = ((drv_ilim - i_lift - i_sink) * DT + charge) / (pass_cgs + pass_cgd);
     else gate_step = (-i_sink * DT + charge) / (pass_cgs + pass_cgd);
     if (gate_target > v_gate) v_gate = (v_gate + gate_step > gate_target) ? gate_target : v_gate + gate_step;
     else v_gate = (v_gate + gate_step < gate_target) ? gate_target : v_gate + gate_step;
@@ -550,7 +609,9 @@ module parq_model #(
   // Small-signal loop gain and line gain
   // Both come from the same equations, linearized at the DC operating point of a load.
   // linearize() sets the point. loop_gain() opens the loop at fb and is positive at DC for
-  // negative feedback. line_gain() is the closed loop from vin to vout.
+  // negative feedback. line_gain() is the closed loop from vin to vout. The lift is left
+  // out: at a regulated point fb sits within a few mV of vref, uvd at its floor, and the
+  // lift shut.
   real lin_gm_ea, lin_go, lin_g_rz, lin_gm_f, lin_gm_p, lin_gds_p, lin_g_pd;
   real lin_sink_share, lin_rz_share, lin_tail_share, lin_control, lin_rest_slope, lin_tail_gain;
 

@@ -1,5 +1,5 @@
 * PARQ pass-gate driver
-.subckt parq_drv vbias vss vin ea_out gate vout nb pb pass_onb hold ss
+.subckt parq_drv vbias vss vin ea_out gate vout nb pb pass_onb hold ss lim
 
 * native follower, W/L 100
 * five fingers of 20/1 keep it in weak inversion up to the pull-up limit

@@ -1,5 +1,5 @@
 * PARQ error amplifier
-.subckt parq_ea vbias vss vref fb ea_out nb pb tail_ad rz_ad
+.subckt parq_ea vbias vss vref fb ea_out nb pb tail_ad rz_ad lim
 
 * input quad, fb on the output side
 * native 10/4: weak inversion up to a few uA a side, L 4 for offset and gain
@@ -28,6 +28,26 @@ Xboost_on boost ovd vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=
 Xboost_off boost nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboost_switch tail_ad boost boost_source vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xboost_source boost_source nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* low-output detector
+* A twin of the pair on three bias units of its own, with its reference side half as
+* wide and its mirror 1:1, so uvd rises once fb is n Ut ln 2 low, about 25 mV (vout
+* 50 mV). After a release the pull-down leaves ea_out near 0.8 V and the pass gate under
+* vout, and the next full step would be slewed on the fixed tail, so uvd opens the lift
+* instead. Two units and a 2:1 mirror opened the lift about 1.5 us later at ss_cold.
+Xut ut nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3
+Xu1 ur vref ut vss sky130_fd_pr__nfet_05v0_nvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xu2 uvd fb ut vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xur ur ur vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xuo uvd ur vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* low-output lift
+* A native from the driver's pull-up limit (6.5 uA at tt) into ea_out while uvd is high.
+* The hold switches that limit off while vin is absent, and the follower shares it while
+* the lift runs. The native is off while uvd rests near ut and ea_out above it, and can
+* lift ea_out to about 2.65 V at ss_cold, where a 5 V NMOS stopped near 2 V. With five
+* sources of its own on pb, one accuracy sample at tt left the bias generator at 40 uA.
+Xlift_switch lim uvd ea_out vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror load to vbias
 * W/L 0.1 keeps the load's own mismatch small against the weak-inversion pair

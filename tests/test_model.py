@@ -618,6 +618,80 @@ def test_lag_fit_refuses_a_line_out_of_step(tmp_path):
         fit.fit_rz_lag(tmp_path, 1.6e-9)
 
 
+def write_detector(folder, threshold, width):
+    fb = numpy.arange(0.5, 0.6205, 0.001)
+    write_sweep(folder / "detector.txt", fb, 1.5e-7 * numpy.tanh((0.6 - fb - threshold) / width))
+
+
+def test_detector_fit_recovers_its_law(tmp_path):
+    write_detector(tmp_path, 0.0247, 0.077)
+    assert fit.fit_detector(tmp_path, 0.6) == pytest.approx((0.0247, 0.077), rel=1e-4)
+
+
+def test_detector_fit_refuses_a_detector_that_never_trips(tmp_path):
+    write_detector(tmp_path, 0.2, 0.077)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(tmp_path, 0.6)
+
+
+def write_switch(folder, gates, vgs, body, slope):
+    ea = numpy.arange(0.5, 3.7, 0.02)
+    write_sweep(folder / "switch_shut.txt", ea, 1e-7 - 1e-9 * ea)
+    for index, gate in enumerate(gates):
+        lift = (7.7e-6 - 0.5e-6 * ea) / (1 + numpy.exp(((1 + body) * ea + vgs - gate) / slope))
+        write_sweep(folder / f"switch_{index}.txt", ea, 1e-7 - 1e-9 * ea + lift)
+
+
+def test_lift_switch_fit_recovers_a_follower(tmp_path):
+    write_switch(tmp_path, [1.5, 2.5, 3.7], 0.24, 0.145, 0.03)
+    vgs, body, slope = fit.fit_lift_switch(tmp_path, [1.5, 2.5, 3.7])
+    assert vgs == pytest.approx(0.24, abs=0.01)
+    assert body == pytest.approx(0.145, abs=0.01)
+    assert slope == pytest.approx(0.03, rel=0.1)
+
+
+def test_lift_switch_fit_refuses_a_switch_that_does_not_follow_uvd(tmp_path):
+    write_switch(tmp_path, [1.5, 2.5, 3.7], 0.24, 0.145, 0.03)
+    (tmp_path / "switch_1.txt").write_text((tmp_path / "switch_2.txt").read_text())
+    with pytest.raises(fit.FitError):
+        fit.fit_lift_switch(tmp_path, [1.5, 2.5, 3.7])
+
+
+def write_lift(folder, limit, half):
+    fb = numpy.arange(0.54, 0.6005, 0.001)
+    write_sweep(folder / "lift_shut.txt", fb, numpy.full(fb.size, 1e-7))
+    write_sweep(folder / "lift_free.txt", fb, 1e-7 + limit / (1 + numpy.exp((fb - 0.6 + half) / 0.002)))
+
+
+@pytest.mark.parametrize("limit, half, fails", [(6e-6, 0.0247, False), (4e-6, 0.0247, True), (6e-6, 0.035, True)])
+def test_lift_check_holds_the_lift_to_the_limit_and_the_threshold(tmp_path, limit, half, fails):
+    write_lift(tmp_path, limit, half)
+    if fails:
+        with pytest.raises(fit.FitError):
+            fit.check_lift(tmp_path, 0.6, 0.0247, 6e-6)
+    else:
+        fit.check_lift(tmp_path, 0.6, 0.0247, 6e-6)
+
+
+def write_detector_steps(folder, floor, slew, threshold, width, miss=0.0):
+    time = numpy.arange(0.0, 4e-6, 5e-9)
+    for index, drop in enumerate(fit.LIFT_STEPS):
+        rate = slew * math.tanh((drop - threshold) / width) * (1 + (miss if index else 0.0))
+        uvd = numpy.clip(floor + rate * (time - 1e-6), floor, 3.7)
+        write_sweep(folder / f"detector_step_{index}.txt", time, uvd)
+
+
+def test_detector_slew_fit_recovers_its_rate(tmp_path):
+    write_detector_steps(tmp_path, 0.435, 4e6, 0.0247, 0.077)
+    assert fit.fit_detector_slew(tmp_path, 0.435, 0.0247, 0.077) == pytest.approx(4e6, rel=1e-3)
+
+
+def test_detector_slew_fit_refuses_a_small_step_off_its_law(tmp_path):
+    write_detector_steps(tmp_path, 0.435, 4e6, 0.0247, 0.077, miss=0.5)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector_slew(tmp_path, 0.435, 0.0247, 0.077)
+
+
 def test_adaptive_fit_recovers_its_law(tmp_path):
     passed = numpy.logspace(-7, math.log10(5e-2), 200)
     copy = 0.02 * passed

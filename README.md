@@ -1,7 +1,7 @@
 # PARQ
 
 PARQ is a 1.2 V, 30 mA low-dropout regulator hard macro for SKY130, built for the always-on
-domain of a battery-run wearable sensor chip. It draws about half a microamp at no load. The
+domain of a battery-run wearable sensor chip. It draws about three quarters of a microamp at no load. The
 pass device is an NMOS (lvt fingers in an isolated p-well) running from a buck output, Vin
 (1.5 to 1.95 V), and every control circuit runs from the battery rail, Vbias (3.3 to 4.2 V),
 so the gate can be driven well above the output. A copy NMOS beside the pass fingers senses
@@ -9,7 +9,10 @@ the load current, and a source-degenerated mirror feeds a compressed share of it
 error amplifier's tail, the driver's pull-down and the load-tracking zero resistor Rz. The
 amplifier is therefore slow and frugal at no load and fast under load. A 5 V PMOS from the
 output, steered by the amplifier, lets the output stage sink as well as source near zero
-load, and a Vin-present detector holds the loop while the buck is off and releases it
+load. Two detectors beside the amplifier catch large moves: a high output boosts the tail,
+and a low output lifts the amplifier's output straight from the driver's pull-up, so a full
+load step that follows a release is caught although the release left the pass gate under
+the output. A Vin-present detector holds the loop while the buck is off and releases it
 through a soft start. A serial test mode
 lets the production tester switch the pass device fully on or read the load current, divided
 by 50, at a test pin.
@@ -39,7 +42,7 @@ test-mode controller is SystemVerilog.
 | Block | File | Function |
 |---|---|---|
 | bias generator | spice/parq_bias.sp | beta multiplier on res_xhigh_po with start-up; 50 nA unit lines nb and pb |
-| error amplifier | spice/parq_ea.sp | native input quad in weak inversion, long PMOS mirror to vbias, Cc with the load-tracking Rz (a class-AB pair of source followers on Cc's bottom plate, set by a replica from the control current, with 4 pF on the replica's gate line), overvoltage detector that boosts the tail |
+| error amplifier | spice/parq_ea.sp | native input quad in weak inversion, long PMOS mirror to vbias, Cc with the load-tracking Rz (a class-AB pair of source followers on Cc's bottom plate, set by a replica from the control current, with 4 pF on the replica's gate line), overvoltage detector that boosts the tail, low-output detector that lifts ea_out from the driver's pull-up limit through a native switch |
 | driver | spice/parq_drv.sp | native follower with a 6.5 uA pull-up limit, gate clamps to vout and to vin, pass-on pull-up, gate leaker, 5 V PMOS pull-down from vout, hold switches and soft-start clamp |
 | pass array | spice/parq_pass.sp (from spice/gen_pass.py) | 400 pass, 8 copy and 8 sense units of lvt 2/0.25 um, body on vout |
 | adaptive bias | spice/parq_adapt.sp | copy and sense drains held at vin, overload clamp, compressive mirrors into the tail, driver and Rz |
@@ -56,93 +59,99 @@ test-mode controller is SystemVerilog.
 ## Results
 
 Every row, with its worst figure at each corner (the lowest for a lower limit, the highest
-for an upper one), from run G: `.ci/run` on a fresh clone of commit 47e8986 with an empty
-HOME, 25 December 2026, which ran the project's tests and then `signoff run` whole on
-signoff/core.toml (SIGNOFF PASS) and signoff/parq.toml (SIGNOFF OPEN, with only the rows of
-signoff/pending failing). The amplifier, driver and pass array are simulated as the core
-extracted from its layout: Magic's netlist, capacitance only, with the parallel fingers of
-the pass array and of the pull-down merged into one kit instance each
-(layout/merge_fingers.py) and the rails' resistance from the layout script in
-spice/parq.sp. The other blocks are schematics. signoff's own table (spec/table.md) marks
-these rows "met on the schematic", and its log notes which blocks ran from their SPICE
-netlists with no layout extracted. The model's parameters are fitted at each corner from
-block simulations of the same netlists. vout_low and vout_high give the 3 sigma figure of 30
-samples, and sense_error, pass_on_vgs_mismatch and phase_margin_mismatch the worst of their
-samples. A dash is a corner that the row does not name.
+for an upper one), from run H: `signoff run signoff/parq.toml --only spec` of 25 December
+2026 on the circuits, benches and model of this README's commit, the same configuration as the whole sign-off's
+spec check (it ended OPEN, with only the rows of signoff/pending failing). The amplifier,
+driver and pass array are simulated as the core extracted from its layout: Magic's netlist,
+capacitance only, with the parallel fingers of the pass array and of the pull-down merged
+into one kit instance each (layout/merge_fingers.py) and the rails' resistance from the
+layout script in spice/parq.sp. The other blocks are schematics. signoff's own table
+(spec/table.md) marks these rows "met on the schematic", and its log notes which blocks ran
+from their SPICE netlists with no layout extracted. The model's parameters are fitted at
+each corner from block simulations of the same netlists. vout_low and vout_high give the 3
+sigma figure of 30 samples, and sense_error, pass_on_vgs_mismatch and phase_margin_mismatch
+the worst of their samples. A dash is a corner that the row does not name. The mismatch
+draws move with every change of the extracted netlist, because each seed draws values in
+the order of the devices (design notes), and the detector's devices changed that order. sense_error rose from
+14.02 to 19.85 % at its worst although the sense path did not change, and phase_margin_mismatch
+at ff_hot fell from 45.8 to 44.19 degrees (run G against run H). Neither was separated further.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| function_tt | at most 2.5 % | 1.124 | – | – | extracted core, G |
-| function | at most 2.5 % | 1.124 | 1.065 | 1.102 | extracted core, G |
-| iq | at most 2 uA | 0.6036 | – | – | extracted core, G |
-| dropout | at most 200 mV | 74.84 | 75.08 | 80.58 | extracted core, G |
-| undershoot | at most 150 mV | 69.4 | 71.01 | 68.85 | extracted core, G |
-| phase_margin | at least 45 deg | 44.36, missed | 42.6, missed | 45.6 | extracted core, G |
-| vout_low | at least 1.17 V | 1.1935 | 1.1930 | 1.1927 | extracted core, G |
-| vout_high | at most 1.23 V | 1.2202 | 1.2203 | 1.2206 | extracted core, G |
-| psrr_1k | at least 45 dB | 59.96 | 55.99 | 61.65 | extracted core, G |
-| sense_error | at most 20 % | 13.19 | 14.02 | 12.01 | extracted core, G |
-| iq_stretch | at most 1.2 uA | 0.6036 | – | – | extracted core, G |
-| psrr_100k | at least 20 dB | 60.9 | 58.96 | 62.22 | extracted core, G |
-| startup_bias_first_vgs | at most 1.95 V | 0.8783 | 0.8838 | 0.8786 | extracted core, G |
-| startup_vin_first_vgs | at most 1.95 V | 0.8475 | 0.832 | 0.7918 | extracted core, G |
-| startup_bias_first_vout | at most 2.5 % | 0.04756 | 0.04464 | 0.1549 | extracted core, G |
-| startup_vin_first_vout | at most 2.5 % | 0.04756 | 0.04464 | 0.1549 | extracted core, G |
-| bias_startup | at least 20 nA | 50.16 | 39.36 | 68.17 | extracted core, G |
-| holder_phase_margin | at least 45 deg | 70.99 | 66.99 | 89.09 | extracted core, G |
-| model_undershoot | at most 25 % | 22.38 | 21.85 | 22.51 | model and extracted core, G |
-| model_grid | at least 165 | 165 | 165 | 165 | model, G |
-| logic_bench | at most 0 | 0 | – | – | RTL with the model, G |
-| logic_reset | at most 0 | 0 | – | – | RTL, G |
-| flow_violations | at most 0 | 0 | – | – | routed controller, G |
-| flow_setup_slack | at least 0 ns | 5.71 | – | – | routed controller, G |
-| flow_hold_slack | at least 0 ns | 0.109 | – | – | routed controller, G |
+| function_tt | at most 2.5 % | 1.1306 | – | – | extracted core, H |
+| function | at most 2.5 % | 1.1306 | 1.0708 | 1.1071 | extracted core, H |
+| iq | at most 2 uA | 0.7556 | – | – | extracted core, H |
+| dropout | at most 200 mV | 74.86 | 75.11 | 80.59 | extracted core, H |
+| undershoot | at most 150 mV | 71.67 | 73.16 | 71.42 | extracted core, H |
+| phase_margin | at least 45 deg | 43.96, missed | 42.2, missed | 45.17 | extracted core, H |
+| vout_low | at least 1.17 V | 1.1920 | 1.1916 | 1.1913 | extracted core, H |
+| vout_high | at most 1.23 V | 1.2210 | 1.2207 | 1.2211 | extracted core, H |
+| psrr_1k | at least 45 dB | 59.96 | 55.99 | 61.64 | extracted core, H |
+| sense_error | at most 20 % | 18.45 | 19.85 | 16.6 | extracted core, H |
+| iq_stretch | at most 1.2 uA | 0.7556 | – | – | extracted core, H |
+| psrr_100k | at least 20 dB | 60.95 | 59.01 | 62.28 | extracted core, H |
+| startup_bias_first_vgs | at most 1.95 V | 1.0424 | 1.0048 | 1.1081 | extracted core, H |
+| startup_vin_first_vgs | at most 1.95 V | 0.8475 | 0.832 | 0.7927 | extracted core, H |
+| startup_bias_first_vout | at most 2.5 % | 0.04746 | 0.04477 | 0.1548 | extracted core, H |
+| startup_vin_first_vout | at most 2.5 % | 0.04746 | 0.04477 | 0.1548 | extracted core, H |
+| bias_startup | at least 20 nA | 50.16 | 39.36 | 68.17 | extracted core, H |
+| holder_phase_margin | at least 45 deg | 70.99 | 66.99 | 89.1 | extracted core, H |
+| model_undershoot | at most 25 % | 23.38 | 22.67 | 23.86 | model and extracted core, H |
+| model_grid | at least 165 | 165 | 165 | 165 | model, H |
+| logic_bench | at most 0 | 0 | – | – | RTL with the model, H |
+| logic_reset | at most 0 | 0 | – | – | RTL, H |
+| flow_violations | at most 0 | 0 | – | – | routed controller, H |
+| flow_setup_slack | at least 0 ns | 5.71 | – | – | routed controller, H |
+| flow_hold_slack | at least 0 ns | 0.109 | – | – | routed controller, H |
 
 Rows of the project's own, for the design review's findings (doc/design_review.rst), the
 operating points of the benches that start from one, and the model against the transistors:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, run |
 |---|---|---|---|---|---|
-| copy_drain | at most 20 mV | 2.252 | 0.9654 | 3.923 | extracted core, G |
-| pass_on_vgs | at most 1.95 V | 1.444 | 1.31 | 1.322 | extracted core, G |
-| pass_on_vgs_mismatch | at most 1.95 V | 1.471 | 1.338 | 1.349 | extracted core, G |
-| startup_bias_first_overshoot | at most 30 mV | 9.181 | 7.028 | 11.64 | extracted core, G |
-| startup_vin_first_overshoot | at most 30 mV | 9.132 | 6.998 | 11.57 | extracted core, G |
-| startup_bias_first_copy_vds | at most 1.95 V | 0.6004 | 0.4646 | 0.7503 | extracted core, G |
-| startup_bias_first_sense_vds | at most 1.95 V | 0.3364 | 0.2714 | 0.3563 | extracted core, G |
-| startup_vin_first_copy_vds | at most 1.95 V | 0.6004 | 0.4504 | 0.7503 | extracted core, G |
-| startup_vin_first_sense_vds | at most 1.95 V | 0.1927 | 0.2683 | 0.03886 | extracted core, G |
-| vin_absent_current | at most 2 uA | 0.5387 | 0.422 | 0.7994 | extracted core, G |
-| collapse_gate_vin | at most 1.95 V | 1.624 | 1.679 | 1.544 | extracted core, G |
-| probe_ringing | at most 2 mV | 16.85, missed | 7.519, missed | 18.58, missed | extracted core, G |
-| vlogic_late_mode | at most 0.5 V | 0.1811 | 0.2577 | 0.1155 | extracted core, G |
-| vlogic_late_vout | at most 2.5 % | 0.04756 | 0.04455 | 0.1549 | extracted core, G |
-| release_recovery | at most 5 mV | 25.54, missed | 27.37, missed | 4.709 | extracted core, G |
-| phase_margin_sink | at least 45 deg | 74.35 | 73.61 | 70.78 | extracted core, G |
-| loop_operating_point | at most 2.5 % | 0.2783 | 0.1658 | 0.4517 | extracted core, G |
-| loop_operating_point_mismatch | at most 2.5 % | 1.092 | 0.9242 | 1.248 | extracted core, G |
-| holder_operating_point | at most 2.5 % | 0.2783 | 0.1658 | 0.4517 | extracted core, G |
-| psrr_operating_point | at most 2.5 % | 0.0475 | 0.045 | 0.155 | extracted core, G |
-| dropout_operating_point | at most 2.5 % | 0.1472 | 0.1569 | 0.1522 | extracted core, G |
-| load_step_operating_point | at most 2.5 % | 0.2164 | 0.05608 | 0.4059 | extracted core, G |
-| iq_operating_point | at most 2.5 % | 0.2785 | 0.1136 | 0.4515 | extracted core, G |
-| sense_operating_point | at most 2.5 % | 0.3371 | 0.2665 | 0.4207 | extracted core, G |
-| ratios_operating_point | at most 2.5 % | 0.04609 | 0.04465 | 0.1526 | extracted core, G |
-| pass_on_operating_point | at most 2.5 % | 0.1325 | 0.1515 | 0.1487 | extracted core, G |
-| pass_on_operating_point_mismatch | at most 2.5 % | 0.1381 | 0.1526 | 0.156 | extracted core, G |
-| collapse_operating_point | at most 2.5 % | 0.2784 | 0.1657 | 0.4515 | extracted core, G |
-| phase_margin_mismatch | at least 45 deg | 43.49, missed | 43.32, missed | 45.8 | extracted core, G |
-| model_undershoot_worst | at most 150 mV | 107.1 | 116.3 | 85.8 | model, G |
-| model_pm_worst | at least 45 deg | 40.6, missed | 40.61, missed | 40.9, missed | model, G |
-| model_dropout | at most 25 % | 16.39 | 22.23 | 10.05 | model and extracted core, G |
-| model_psrr | at most 6 dB | 0.6459 | 0.9311 | 0.4262 | model and extracted core, G |
-| model_pm_error | at most 5 deg | 3.764 | 1.989 | 4.703 | model and extracted core, G |
+| copy_drain | at most 20 mV | 2.252 | 0.9654 | 3.923 | extracted core, H |
+| pass_on_vgs | at most 1.95 V | 1.4444 | 1.3098 | 1.3225 | extracted core, H |
+| pass_on_vgs_mismatch | at most 1.95 V | 1.4701 | 1.3374 | 1.3468 | extracted core, H |
+| startup_bias_first_overshoot | at most 30 mV | 8.455 | 6.233 | 11.02 | extracted core, H |
+| startup_vin_first_overshoot | at most 30 mV | 8.383 | 6.196 | 10.88 | extracted core, H |
+| startup_bias_first_copy_vds | at most 1.95 V | 0.6004 | 0.3472 | 0.7503 | extracted core, H |
+| startup_bias_first_sense_vds | at most 1.95 V | 0.3364 | 0.2717 | 0.3557 | extracted core, H |
+| startup_vin_first_copy_vds | at most 1.95 V | 0.6004 | 0.3472 | 0.7503 | extracted core, H |
+| startup_vin_first_sense_vds | at most 1.95 V | 0.09197 | 0.05162 | 0.05266 | extracted core, H |
+| vin_absent_current | at most 2 uA | 0.6754 | 0.5074 | 1.1882 | extracted core, H |
+| collapse_gate_vin | at most 1.95 V | 1.6281 | 1.6834 | 1.5497 | extracted core, H |
+| probe_ringing | at most 2 mV | 17.72, missed | 7.671, missed | 21.01, missed | extracted core, H |
+| vlogic_late_mode | at most 0.5 V | 0.1809 | 0.2573 | 0.1156 | extracted core, H |
+| vlogic_late_vout | at most 2.5 % | 0.04746 | 0.04467 | 0.1548 | extracted core, H |
+| release_recovery | at most 5 mV | 26.54, missed | 27.57, missed | 4.817 | extracted core, H |
+| undershoot_after_release | at most 150 mV | 99.44 | 110.1 | 93.72 | extracted core, H |
+| phase_margin_sink | at least 45 deg | 74.27 | 72.87 | 70.69 | extracted core, H |
+| loop_operating_point | at most 2.5 % | 0.2783 | 0.1658 | 0.4517 | extracted core, H |
+| loop_operating_point_mismatch | at most 2.5 % | 0.9833 | 0.81 | 1.1567 | extracted core, H |
+| holder_operating_point | at most 2.5 % | 0.2783 | 0.1658 | 0.4508 | extracted core, H |
+| psrr_operating_point | at most 2.5 % | 0.0475 | 0.045 | 0.155 | extracted core, H |
+| dropout_operating_point | at most 2.5 % | 0.1472 | 0.157 | 0.1522 | extracted core, H |
+| load_step_operating_point | at most 2.5 % | 0.2159 | 0.05548 | 0.4056 | extracted core, H |
+| burst_operating_point | at most 2.5 % | 0.2159 | 0.05548 | 0.4056 | extracted core, H |
+| iq_operating_point | at most 2.5 % | 0.278 | 0.113 | 0.4511 | extracted core, H |
+| sense_operating_point | at most 2.5 % | 0.5045 | 0.4203 | 0.6033 | extracted core, H |
+| ratios_operating_point | at most 2.5 % | 0.04599 | 0.04477 | 0.1525 | extracted core, H |
+| pass_on_operating_point | at most 2.5 % | 0.1325 | 0.1515 | 0.1487 | extracted core, H |
+| pass_on_operating_point_mismatch | at most 2.5 % | 0.1371 | 0.1529 | 0.1535 | extracted core, H |
+| collapse_operating_point | at most 2.5 % | 0.2779 | 0.1658 | 0.4511 | extracted core, H |
+| phase_margin_mismatch | at least 45 deg | 44.09, missed | 43.78, missed | 44.19, missed | extracted core, H |
+| model_undershoot_worst | at most 150 mV | 109.3 | 118.5 | 87.5 | model, H |
+| model_pm_worst | at least 45 deg | 40.25, missed | 40.28, missed | 40.44, missed | model, H |
+| model_dropout | at most 25 % | 16.41 | 22.25 | 10.07 | model and extracted core, H |
+| model_psrr | at most 6 dB | 0.6528 | 0.9387 | 0.4208 | model and extracted core, H |
+| model_pm_error | at most 5 deg | 3.705 | 1.9200 | 4.732 | model and extracted core, H |
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, which ended in SIGNOFF
-PASS in run G: zero DRC errors in KLayout and Magic, an LVS match, its extraction, the
-planted layout fault caught by LVS, and dropout on Magic's netlist of the core at 74.8, 75.1
-and 80.6 mV (tt, ss_cold, ff_hot; limit 200 mV). The three other planted faults were caught
-in run G as well.
+PASS in run G on the layout before the low-output detector: zero DRC errors in KLayout and
+Magic, an LVS match, its extraction, the planted layout fault caught by LVS, and dropout on
+Magic's netlist of the core at 74.8, 75.1 and 80.6 mV (tt, ss_cold, ff_hot; limit 200 mV).
+The three other planted faults were caught in run G as well. The present layout has zero DRC
+errors and an LVS match (`signoff run signoff/core.toml --only drc,lvs`, 25 December 2026).
 
 Missed now, each listed in signoff/pending with its reason:
 - phase_margin, at 30 uA with 1 to 4.7 uF, since the locked grid added half-decade loads
@@ -188,7 +197,12 @@ resolution, which rounds the loop's 741 short runs down.
 | logic_reset | 1 | 1 | 0.0 % |
 | everything else: the planted faults (292 s of wall time for the model at three corners in a copy, 47 s for the logic bench, 11 s for iq), the unit tests (76 s), signoff/core.toml, the layout, the extraction and the packages | | 740 | 21.7 % |
 
-Before this change `signoff run signoff/parq.toml` alone took 54 min of wall time and 334
+The burst bench, added with the low-output detector, took 146 CPU-seconds over its three
+run folders in run H (with other work running beside it, so an upper figure). The loop and
+dropout benches' extra tries for the operating point run only where the first ones land off
+the regulated branch.
+
+Before the merged netlist, `signoff run signoff/parq.toml` alone took 54 min of wall time and 334
 CPU-minutes on the same machine, with other work running beside it (25 December 2026, on
 commit 28cd0e7 with the lock's 165-case grid). Most of the saving is the merged netlist,
 which runs about three times faster than one device a finger, and the rest is the transient
@@ -200,12 +214,12 @@ benches' own largest steps and operating-point starts (design notes, CI time).
 
 The core (amplifier, driver and pass array) is drawn by layout/parq_core.py, which places
 three blocks, one file each, and wires them with straight met2 and met3 lines. It covers
-122.7 x 342.3 um (41,978 um2, the area figure of `signoff run signoff/core.toml`), most of
+126.1 x 376.3 um (47,461 um2, the area figure of `signoff run signoff/core.toml`), most of
 it the amplifier's 100 x 100 um Cc and the 45 x 45 um filter capacitor above it.
 
 | Block | File | Size | Drawn as |
 |---|---|---|---|
-| amplifier | layout/parq_ea.py | 121.3 x 238.2 um | six rows of devices below Cc and the na filter, the Rz replicas in rows of their own, a met3 channel under each row and a met2 trunk for every net on the left; the input pair as an ABBA row |
+| amplifier | layout/parq_ea.py | 126.1 x 271.0 um | eight rows of devices below Cc and the na filter, the Rz replicas and the low-output detector in rows of their own, a met3 channel under each row and a met2 trunk for every net on the left; the input pair as an ABBA row |
 | driver | layout/parq_drv.py | 32.9 x 37.4 um | Xsink's 20 fingers and the gate clamps at the bottom, the vbias n-well on top, the two clamp diodes in isolated p-wells over one deep n-well |
 | pass array | layout/parq_pass.py | 32.0 x 57.7 um | 16 rows of 26 lvt fingers with two dummies at each end, in one isolated p-well; the copy and sense pairs point-symmetric in rows 2, 5, 10 and 13 |
 
@@ -265,4 +279,6 @@ message. Block benches that run by hand with ngspice are in benches/blocks.
 Design notes are in doc/design-notes.md, and the review of the plan, with the run that
 covers each finding, is in doc/design_review.rst. The plan of the second round of changes
 is doc/plan-rz-pulldown-hold.md, that of the class-AB zero resistor doc/plan-rz-class-ab.md,
+that of the low-output lift doc/plan-low-output-boost.md,
 and the corner crossings are in doc/crossings.md.
+

@@ -307,6 +307,71 @@ A lower threshold chattered at ss_cold in the first cut (above). The larger tail
 part then draws more than the 2 uA that the specification allows at no load (its row is
 judged at tt only), so the tail stays at two units. The row stays open with its figure.
 
+## Steps after a release
+
+Runs below are `signoff sim signoff/parq.toml burst --corner C` on 25 December 2026, on the
+extracted core unless the schematic is named. The burst bench steps 10 uA to 30 mA (1 us edge,
+1 uF, 5 mOhm) from rest and then 50 us, 200 us and 1 ms after releases from 30 mA, and judges the
+lowest output against the settled 10 uA output.
+
+**A full step after a release.** The core as first drawn undershot by 414.5 mV at tt, 200 us
+after a release, against 69.4 mV from rest (schematic: 306.7, 622.2 and 93.0 mV at tt, ss_cold
+and ff_hot). The release leaves ea_out at its floor (0.74 V at ss_cold) and the pass gate under
+vout, because the pull-down needs ea_out under about 1.1 V to take the overshoot away, and the
+fixed 100 nA tail then brings ea_out back over a millisecond. A step in that window had to lift
+ea_out by about 1.7 V on that tail, and the pass device and the copy stayed off until the output
+had fallen by half a volt. Current sources standing in for a lift in copies of the schematic run
+at ss_cold showed what a cure needs: 5 uA into ea_out at once gave 28.9 mV, 3 uA behind a 1 us
+lag 86.9 mV, and 1.5 uA 151.5 mV. A boost of the tail instead, like the one for a high output,
+made it worse (110.3, 162.6 and 344.3 mV for 2.5, 5 and 10 uA), because the W/L 0.1 mirror load
+cannot carry a few uA with ea_out near the top. The attempts at a lift into ea_out:
+
+| Attempt | tt / ss_cold / ff_hot |
+|---|---|
+| PMOS switch on an active-low detector (one unit, 3:2 mirror of W/L 0.1), three pull-up units from the driver's supply | 100.3 mV at ss_cold (schematic) |
+| the same with five units, in the amplifier | 105.0 / 126.0 / 89.7 mV; the detector's output took 3 us to open the switch |
+| detector on two units, 2:1 mirror of 2/8 (design review B1 and B3) | 101.4 / 107.2 / 91.7 mV; the loop bench's operating point failed in 4 of 10 mismatch samples at ss_cold, 30 mA |
+| the switch's gate coupled through 0.15 pF with a weak pull-up, so no DC path | 136.5 / 152.0 / 109.9 mV, and the same samples still failed |
+| active-high detector, native switch, two units, 2:1 mirror | 129.8 / 145.6 / 111.6 mV |
+| three units, reference side half as wide, 1:1 mirror, five pull-up units of its own on pb | 99.9 / 106.6 / 94.1 mV; one of 30 accuracy samples at tt settled with the bias generator at 40 uA |
+| as built: the same, with the lift fed from the driver's pull-up limit | 99.4 / 110.1 / 93.7 mV |
+
+A 5 V NMOS switch in place of the native stopped ea_out near 2.0 V at ss_cold and read 207.9 mV
+there (hand edit of the extracted netlist). The five pull-up units of their own put 100 um of
+gate on pb. In one accuracy sample at tt, during the Vin ramp of the power-up while the lift
+ran, pb fell to 1.32 V and the bias generator settled in a state with nb at 1.35 V and 42 uA
+from Vbias at no load, and held it (vout_low 1.1851 V at 3 sigma). With the switch's gate tied
+off the same sample ran normally. How the lift reached pb was not traced further. The lift now takes its current from the
+pull-up limit of the driver, which already swings with the follower, and the follower shares
+that 6.5 uA while the lift runs. At ss_cold the lift opens about 1 us after fb passes its
+threshold, and the output then climbs back over about 40 us while the lift stays on
+(waveforms of the burst bench's ss_cold run). The quiescent current rises by the detector's
+150 nA.
+
+Two checks of the design review ran on copies of the final run folders, which are not
+committed. After a release from 30 mA into 0.5 uF at tt and ss_cold, held 5 ms at 100 uA or
+10 uA, the overvoltage detector fired once at the release and the lift never fired (the 10 uA
+case sags 37 mV below its target at ss_cold 1 ms on, the open release_recovery row). With Vin
+falling to 0 in 10 us and in 1 ms at 10 uA and 4.7 uF, the gate stayed within 1.14 and 1.44 V
+of vin at ff_hot and 1.10 and 1.56 V at ss_cold (collapse bench copies).
+
+**Operating points through the lift.** The lift is a second path from fb to ea_out, strong and
+steep, and the solver's gmin stepping drags weakly held nodes towards zero on its way. With the
+four tries of the loop bench, the drawn core then landed on the divider's false branch in all 15
+runs at 300 uA, tt, of the locked grid, and in 4 of 240 mismatch runs. The same netlist with the
+switch alone taken out found the regulated point in all 55 of those and neighbouring cases, and
+first guesses for the detector's nodes did not help. Stepping gmin down by 3 and by 2 instead of
+10 found it in all of them, so the loop bench now makes those its second and third tries before
+the earlier ones. The dropout bench's operating point at ss_cold landed on the same false branch
+(40.5 % off, dropout read 104.2 mV), and it now makes the same tries.
+
+**The lift conducts both ways.** The native switch is symmetric, so once lim falls under
+ea_out, with uvd high and the gate at its clamp, the follower draws current out of ea_out
+through it: about 100 uA at ff_hot with ea_out near vbias in the model bench's lift deck, with
+the gate free. Deep in dropout, where the detector stays on, this pulls ea_out down towards
+lim. The dropout row's point lies above the detector's threshold and reads as before, and the
+model clips the lift at zero. It is listed as open.
+
 ## Layout
 
 The core is drawn by layout/parq_core.py from one file a block (layout/parq_ea.py,

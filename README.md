@@ -159,6 +159,9 @@ Missed now, each listed in signoff/pending with its reason:
 - phase_margin_mismatch, through a second path from the output capacitor's current into
   the Rz control (design notes);
 - release_recovery and probe_ringing, the two rows on a release that were already open.
+- the planted fault adapt_tail_units (one adaptive tail unit instead of ten), which the
+  low-output lift now rescues: the model's worst grid undershoot with it is 130.9 mV at
+  ss_cold, under its row's 150 mV, so the fault is listed as not caught.
 
 The datasheet for an integrator is doc/datasheet.md, with its curves drawn by
 doc/plot_datasheet.py.

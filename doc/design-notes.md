@@ -372,6 +372,12 @@ the gate free. Deep in dropout, where the detector stays on, this pulls ea_out d
 lim. The dropout row's point lies above the detector's threshold and reads as before, and the
 model clips the lift at zero. It is listed as open.
 
+**A planted fault that the lift now hides.** The fault adapt_tail_units leaves the amplifier
+one adaptive tail unit instead of ten, and until now the model's worst undershoot over the
+grid went past 150 mV with it. With the lift it reads 130.9 mV at ss_cold (the faults stage of
+`.ci/run` on the commit that brought the lift), so the slip is not caught. It stays in, listed
+as not caught, until a row is found that it breaks.
+
 ## Layout
 
 The core is drawn by layout/parq_core.py from one file a block (layout/parq_ea.py,

@@ -466,10 +466,10 @@ def fit_lift_switch(folder, gates):
     """The lift switch, a native follower from uvd to ea_out: the lift current falls off as
     1 / (1 + exp(((1 + body) ea_out + vgs - uvd) / slope)). Each sweep's ea_out at half of the
     current, against uvd, gives the body effect and vgs."""
+    _, (shut,) = read_columns(folder / "switch_shut.txt", 1)
     middles, slopes = [], []
     for index in range(len(gates)):
         ea, (on,) = read_columns(folder / f"switch_{index}.txt", 1)
-        _, (shut,) = read_columns(folder / "switch_shut.txt", 1)
         lift = on - shut
         plateau = float(numpy.max(lift))
         if plateau <= 0:
